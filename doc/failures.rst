@@ -1,0 +1,74 @@
+Design failures
+===============
+
+Each failure met while building VCO24, with its cause and the fix. Runs are named as in the
+README (``signoff sim signoff/vco.toml BENCH --corner CORNER`` unless said otherwise).
+
+Band 0.7 GHz too high
+---------------------
+The first assembled VCO ran at 3.10 GHz at code 4 and vtune 0.6 V (osc, tt). The bank's fixed
+trim pair had been sized for 1.05 pF of core and buffer capacitance at the tank, but the core
+adds only about 0.2 pF there, because Ccpl sits in series with the drain capacitance. The trim
+pair (xcf1, xcf2 in vco_bank) went from 11.7 um to 20 um squares, which put code 4 at 2.42 GHz.
+
+No start-up at the real band
+----------------------------
+With Ccpl at 1 pF and 48 um NMOS the VCO oscillated at 3.1 GHz but died at 2.42 GHz (swing
+0.04 Vpp after 30 ns from a drain kick). At the lower frequency the coil's parallel resistance
+falls from about 600 Ohm to 362 Ohm, and the 1 pF Ccpl against about 0.25 pF on each drain
+delivered less than half of the drain current to the tank. An .ac of the core's differential
+admittance at 2.42 GHz gave -3.9 mS against about 3.0 mS of tank loss. Ccpl went to 3 pF,
+the NMOS to 64 um, the tail to 2.0 mA and Cg to 2 x 38 fF, which gave -6.1 mS. This is about
+twice the tank loss at tt, below the three times that the start-up budget asks at ss_hot.
+Start-up from tank noise still meets its row at every corner (worst t90 30 ns, ss_hot).
+
+Negative drain-pair conductance below the band
+----------------------------------------------
+With Rdc at 1 kOhm the core_ac bench at ff_cold found the drain-pair differential conductance
+negative from about 100 MHz to 800 MHz (least -0.46 mS with the divider, -1.09 mS without). This
+is the slow mode of the PMOS pair through Cb (F4) above the 40 MHz high-pass of the gate
+resistors. Rdc went to about 165 Ohm (rppd 2 um by 1 um). Across the 22 Ohm of the 3 pF Ccpl
+it adds about 3 Ohm of series loss. The least conductance is now +1.98 mS at tt and +1.31 mS
+(+0.63 mS without Cg) at ss_cold, and +0.62 mS without Cg at the crossing of fast MOS, -40 C,
+1.32 V and wcs resistors, the worst case found.
+
+Varactor model fails above 55 C
+-------------------------------
+At ss_hot every bench stopped with "timestep too small" on the svaricap's well diode dsubw. Its
+junction potential of 0.1 V scales to a negative value at 85 C under the default temperature
+law, so its capacitance is NaN. The benches switch that diode to the linear law (tlevc=1), whose
+coefficient cta the kit's model card already holds. The diode only loads vtune to the substrate.
+
+Divider removal lost by signoff
+-------------------------------
+The first core removed Cg with an ``.if`` on a subcircuit parameter. ngspice honours that, but
+signoff's netlist moved the devices out of the ``.if`` block, so Cg stayed in. Cg now takes its
+side length from ``cg_side`` (default 5 um), and ``cg_side=0`` gives a zero-size MIM, which was
+checked to carry no current in .ac.
+
+Tune bench without the other blocks
+-----------------------------------
+The tune command bench first named one cell, and $SIGNOFF_NETLIST then held only that cell.
+The bench now lists all five leaves in ``cell``.
+
+NMOS not in triode at the crossings
+-----------------------------------
+The technique wants each NMOS in triode at the tank crossing that its drain is heading into.
+In the core as built, Vdsat - Vds there is -292 mV at tt and -376 mV at ss_cold (osc,
+nmos_triode_depth_mv), so the NMOS pair is saturated at the crossings and the row
+triode_crossing is missed at every corner. Three attempts were made and recorded:
+
+1. The architecture's bias (NMOS gates DC-coupled to the tank, Rdc across Ccpl) with Ccpl of
+   0.4 to 1.5 pF and Rdc of 150 Ohm to 5 kOhm, in prototype runs with an ideal tail at 3.1 GHz.
+   The best was -170 mV (Ccpl 0.6 pF, Rdc 5 kOhm, 500 Ohm gate resistors). At the crossing the
+   NMOS gate is at the tank common mode (0.44 to 0.57 V, Vdsat 0.12 to 0.18 V), and the drain
+   is at its own mean, which Rdc ties to the same level. The quadrature drop across Ccpl is only
+   about 0.1 V.
+2. NMOS gates AC-coupled from the tank through 1 pF and biased from ts (0.85 V), so that the
+   gate sits above the drains' mean. With 24 to 48 um NMOS the depth reached +30 to +60 mV, but
+   the DC point then has the NMOS in triode and the core no longer started from a 10 uA kick.
+   With 8 um NMOS it started, slowly, and the depth at 60 ns was +60 mV on a 0.15 Vpp swing.
+3. A search over the AC-coupled and DC-coupled forms with a smaller tank swing and other Cb/Cg
+   ratios, in a run folder of its own, recorded in the design note.
+
+The row stays in signoff/pending with its best figure on the core as built.

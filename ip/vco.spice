@@ -1,0 +1,18 @@
+* VCO24 top level with estimated wire loads
+.subckt vco vdd vss iref en vtune b0 b1 b2 op on cg_side=5u
+
+xtail vdd iref en ts vbp vss vco_tail
+xcore ts tp tn vbp vss vco_core cg_side={cg_side}
+xcoil tp tn vco_coil
+xvar tp tn vtune vss vco_varactor
+xbank tp tn b0 b1 b2 vdd vss vco_bank
+xbuf vdd tp tn op on vss vco_buffer
+
+* wiring estimates
+* tank nets run from the core to the coil, varactor, bank and buffer
+xwtp tp vss cparasitic c=30f
+xwtn tn vss cparasitic c=30f
+xwts ts vss cparasitic c=20f
+xwop op vss cparasitic c=10f
+xwon on vss cparasitic c=10f
+.ends vco

@@ -1,0 +1,32 @@
+* VCO24 tail mirror, enable and vbp bias
+.subckt vco_tail vdd iref en ts vbp vss
+
+* reference, 2 fingers of 4u, same L as the tail for ratio tracking
+xmr x iref vdd vdd sg13_lv_pmos w=8u l=0.15u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* core PMOS replica at 1/9.4 size, puts the reference Vsd where the tail Vsd is
+xms iref vbp x x sg13_lv_pmos w=8.5u l=0.13u ng=2 as=2.89p ad=1.615p ps=18.36u pd=9.26u
+
+* gate filter, 1.5k limits the disable current below the reference current
+xrf iref vg vss rppd w=1u l=5.8u b=0
+* small top-up to the tail gate capacitance
+xcf vg vdd cap_cmim w=6u l=6u
+
+* enable switch, pulls the tail and vbp mirror gates to vdd while en is low
+xen vg en vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* tail, 19x the reference, 38 fingers of 4u
+xmt ts vg vdd vdd sg13_lv_pmos w=152u l=0.15u ng=38 as=30.08p ad=28.88p ps=175u pd=166.4u
+
+* vbp mirror, 0.5x the reference
+xmb y vg vdd vdd sg13_lv_pmos w=4u l=0.15u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* core PMOS replica at 1/19 size, keeps the vbp mirror Vsd equal to the tail Vsd
+xmbr vbp vbp y y sg13_lv_pmos w=4.25u l=0.13u ng=1 as=1.445p ad=1.445p ps=9.18u pd=9.18u
+* about 2.75k, sets vbp near 0.15 V at 53 uA
+xrb vbp vss vss rppd w=1u l=10.5u b=0
+* vbp decoupling, small to keep vbp settling short
+xcb vbp vss cap_cmim w=14u l=14u
+
+* ts decoupling, 4 pF shunts tail noise near twice the carrier
+xcts ts vss cap_cmim w=52u l=52u
+
+.ends

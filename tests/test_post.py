@@ -1,0 +1,162 @@
+import math
+
+import numpy as np
+import pytest
+
+from vco24 import measure, post, tune
+
+NS = 1e-9
+
+
+def osc_table(frequency=2.44e9, tank=0.7, op=1.2, on=1.2, current=2e-3, depth1=0.05, depth2=0.05, stop=50 * NS):
+    """A running VCO: tank sine, buffer square-ish outputs, steady supply current.
+
+    The drains are given so that Vdsat - Vds at the crossing each NMOS is judged at is depth1 and depth2.
+    """
+    time = np.arange(0, stop, 1e-12)
+    phase = 2 * math.pi * frequency * time
+    table = {
+        "time": time,
+        "tp": 0.5 + 0.5 * tank * np.sin(phase),
+        "tn": 0.5 - 0.5 * tank * np.sin(phase),
+        "op": 0.6 + 0.5 * op * np.sign(np.sin(phase)),
+        "on": 0.6 - 0.5 * on * np.sign(np.sin(phase)),
+        "isupply": np.full_like(time, current),
+        "vdsat_mn1": np.full_like(time, 0.2),
+        "vdsat_mn2": np.full_like(time, 0.2),
+    }
+    # dp lags tp by a quarter period, so it is at its lowest when the tank rises through zero
+    table["dp"] = 0.2 - depth1 + 0.3 * (1 + np.sin(phase - math.pi / 2))
+    table["dn"] = 0.2 - depth2 + 0.3 * (1 + np.sin(phase + math.pi / 2))
+    return table
+
+
+def test_osc_figures_of_a_known_run():
+    figures, failures = post.osc_figures(osc_table(), vdd=1.2)
+    assert failures == []
+    assert figures["fosc_ghz"] == pytest.approx(2.44, rel=1e-6)
+    assert figures["fosc_late_ghz"] == pytest.approx(2.44, rel=1e-6)
+    assert figures["swing_vpp"] == pytest.approx(1.4, rel=1e-4)
+    assert figures["power_mw"] == pytest.approx(2.4, rel=1e-9)
+    assert figures["out_swing_pct"] == pytest.approx(100.0, rel=1e-9)
+    assert figures["nmos_triode_depth_mv"] == pytest.approx(50.0, abs=0.1)
+
+
+@pytest.mark.parametrize("op, on", [(1.2, 1.0), (1.0, 1.2)])
+def test_osc_output_swing_is_the_worse_side_in_either_order(op, on):
+    figures, _ = post.osc_figures(osc_table(op=op, on=on), vdd=1.2)
+    assert figures["out_swing_pct"] == pytest.approx(100.0 * 1.0 / 1.2, rel=1e-9)
+
+
+@pytest.mark.parametrize("depth1, depth2", [(0.05, -0.03), (-0.03, 0.05)])
+def test_triode_depth_is_the_worse_nmos_in_either_order(depth1, depth2):
+    figures, _ = post.osc_figures(osc_table(depth1=depth1, depth2=depth2), vdd=1.2)
+    assert figures["nmos_triode_depth_mv"] == pytest.approx(-30.0, abs=0.1)
+
+
+def test_triode_depth_is_taken_at_the_right_crossing():
+    # dp swapped into phase with dn: at the rising crossing it is now at its highest
+    table = osc_table(depth1=0.05, depth2=0.05)
+    table["dp"], table["dn"] = table["dn"], table["dp"]
+    figures, _ = post.osc_figures(table, vdd=1.2)
+    assert figures["nmos_triode_depth_mv"] == pytest.approx(50.0 - 600.0, abs=0.5)
+
+
+def test_dead_oscillator_still_reports_power_and_output_swing():
+    table = osc_table()
+    flat = np.full_like(table["time"], 0.6)
+    for name in ("tp", "tn", "op", "on"):
+        table[name] = flat
+    figures, failures = post.osc_figures(table, vdd=1.2)
+    assert "fosc_ghz" not in figures and "nmos_triode_depth_mv" not in figures
+    assert any(failure.startswith("fosc_ghz") for failure in failures)
+    assert figures["out_swing_pct"] == pytest.approx(0.0)
+    assert figures["power_mw"] == pytest.approx(2.4)
+
+
+def startup_table(final, tau=5 * NS, stop=205 * NS):
+    time = np.arange(0, stop, 1e-12)
+    grow = np.where(time > 5 * NS, 1 - np.exp(-(time - 5 * NS) / tau), 0.0)
+    tank = 0.5 * final * grow * np.sin(2 * math.pi * 2.44e9 * time)
+    return {"time": time, "tp": 0.5 + 0.5 * tank, "tn": 0.5 - 0.5 * tank}
+
+
+def test_startup_figures_of_a_known_run():
+    figures = post.startup_figures(startup_table(1.2), enable=5 * NS)
+    assert figures["swing_vpp"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["t90_ns"] == pytest.approx(5 * math.log(10), abs=0.41)
+    assert figures["envelope_ripple_pct"] < 0.05
+
+
+def test_startup_below_the_floor_prints_no_t90():
+    figures = post.startup_figures(startup_table(0.5), enable=5 * NS)
+    assert figures["swing_vpp"] == pytest.approx(0.5, rel=1e-3)
+    assert "t90_ns" not in figures
+
+
+def test_startup_of_a_dead_core_prints_no_t90():
+    table = startup_table(0.0)
+    figures = post.startup_figures(table, enable=5 * NS)
+    assert figures == {"swing_vpp": 0.0}
+
+
+def push_table(f_low, f_high, stop=50 * NS):
+    time = np.arange(0, stop, 1e-12)
+    table = {"time": time}
+    for name, frequency in (("low", f_low), ("high", f_high)):
+        table[f"tp_{name}"] = 0.5 + 0.3 * np.sin(2 * math.pi * frequency * time)
+        table[f"tn_{name}"] = 0.5 - 0.3 * np.sin(2 * math.pi * frequency * time)
+    return table
+
+
+@pytest.mark.parametrize("f_low, f_high", [(2.44e9, 2.4424e9), (2.4424e9, 2.44e9)])
+def test_pushing_of_a_known_shift_in_either_sense(f_low, f_high):
+    figures = post.push_figures(push_table(f_low, f_high), 1.14, 1.26)
+    assert figures["f_low_supply_ghz"] == pytest.approx(f_low / 1e9, rel=1e-6)
+    assert figures["f_high_supply_ghz"] == pytest.approx(f_high / 1e9, rel=1e-6)
+    # 2.4 MHz over 0.12 V
+    assert figures["pushing_mhz_per_v"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_main_fails_on_a_missing_waveform(tmp_path, capsys):
+    assert post.main(["osc", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert "measurement failed" in capsys.readouterr().err
+
+
+def test_main_fails_without_a_supply(tmp_path):
+    assert post.main(["osc", "--dir", str(tmp_path), "--vdd", "nan"]) == 1
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    table = push_table(2.44e9, 2.441e9)
+    columns = []
+    for name in ("tp_low", "tn_low", "tp_high", "tn_high"):
+        columns += [table["time"], table[name]]
+    np.savetxt(tmp_path / "push.txt", np.column_stack(columns))
+    assert post.main(["push", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "pushing_mhz_per_v = 8.33" in out
+
+
+# tuning bench
+
+def test_code_range_must_rise_with_vtune():
+    assert tune.code_range([2.40e9, 2.42e9, 2.45e9]) == (2.40e9, 2.45e9)
+    with pytest.raises(measure.MeasureError):
+        tune.code_range([2.40e9, 2.39e9, 2.45e9])
+
+
+def test_plateau_frequencies_of_a_stepped_sine():
+    stop = tune.PLATEAUS_NS[-1][1] * NS
+    time = np.arange(0, stop, 1e-12)
+    steps = [2.40e9, 2.43e9, 2.46e9]
+    frequency = np.select([time < 45 * NS, time < 70 * NS], steps[:2], steps[2])
+    phase = 2 * math.pi * np.cumsum(frequency) * 1e-12
+    table = {"time": time, "tp": np.sin(phase), "tn": -np.sin(phase)}
+    assert tune.plateau_frequencies(table) == pytest.approx(steps, rel=1e-4)
+
+
+def test_tune_deck_sets_the_code_bits():
+    deck = tune.deck(5, 1.2, "header.spice", "cells.spice", "/root")
+    assert "vb0 b0_drv 0 1.2" in deck and "vb1 b1_drv 0 0" in deck and "vb2 b2_drv 0 1.2" in deck
+    assert "pwl(0 0.2 45n 0.2 45.1n 0.6 70n 0.6 70.1n 1.0)" in deck

@@ -1,0 +1,119 @@
+"""Figures of the VCO24 benches from the waveforms that their decks write, printed as name = value."""
+
+import argparse
+import os
+import sys
+
+from vco24 import measure
+
+NS = 1e-9
+
+
+def differential(table, positive="tp", negative="tn"):
+    return table[positive] - table[negative]
+
+
+def osc_figures(table, vdd, start=30 * NS, cycles=20):
+    """Frequency of two successive 20-cycle windows, tank swing, power and buffer output swing.
+
+    Each figure is measured on its own, so a dead oscillator still reports its power and its
+    output swing. Figures that cannot be measured are left out and named in the second result.
+    """
+    time = table["time"]
+    stop = time[-1]
+    tank = differential(table)
+    figures, failures = {}, []
+
+    def attempt(name, function):
+        try:
+            figures[name] = function()
+        except measure.MeasureError as error:
+            failures.append(f"{name}: {error}")
+
+    attempt("fosc_ghz", lambda: measure.frequency(time, tank, start, cycles)[0] / 1e9)
+    attempt("fosc_late_ghz", lambda: measure.frequency(
+        time, tank, measure.frequency(time, tank, start, cycles)[1], cycles)[0] / 1e9)
+    attempt("swing_vpp", lambda: measure.peak_to_peak(time, tank, start, stop))
+    attempt("power_mw", lambda: 1e3 * vdd * measure.mean(time, table["isupply"], start, stop))
+    attempt("out_swing_pct", lambda: 100.0 * min(
+        measure.peak_to_peak(time, table[name], start, stop) for name in ("op", "on")) / vdd)
+    attempt("nmos_triode_depth_mv", lambda: 1e3 * triode_depth(table, start, stop))
+    return figures, failures
+
+
+def triode_depth(table, start, stop):
+    """Least Vdsat - Vds of either NMOS at the tank crossing that its drain is heading into.
+
+    The drain of Mn1 (dp) lags tp, so it is lowest when the tank rises through zero; dn is lowest
+    at the falling crossing. A positive depth means the NMOS is in triode there.
+    """
+    time, tank = table["time"], differential(table)
+    depths = []
+    for drain, vdsat, edge in (("dp", "vdsat_mn1", "rise"), ("dn", "vdsat_mn2", "fall")):
+        depths.extend(measure.at_crossings(time, tank, table[vdsat] - table[drain], start, stop, edge))
+    return float(min(depths))
+
+
+def startup_figures(table, enable, span=100 * NS, floor=0.8):
+    """Envelope of the tank from enable; t90 only where the final swing reaches floor."""
+    time = table["time"]
+    mids, amplitudes = measure.envelope(time, differential(table))
+    stop = time[-1]
+    final = measure.final_swing(mids, amplitudes, stop, span)
+    figures = {"swing_vpp": final}
+    if final > 0:
+        figures["envelope_ripple_pct"] = measure.ripple_pct(mids, amplitudes, stop, span)
+    if final >= floor:
+        figures["t90_ns"] = measure.t90(mids, amplitudes, enable, final) / NS
+    return figures
+
+
+def push_figures(table, low, high, start=30 * NS, cycles=20):
+    """Pushing from two copies of the VCO in one run, one on each supply."""
+    time = table["time"]
+    f_low, _ = measure.frequency(time, differential(table, "tp_low", "tn_low"), start, cycles)
+    f_high, _ = measure.frequency(time, differential(table, "tp_high", "tn_high"), start, cycles)
+    return {
+        "f_low_supply_ghz": f_low / 1e9,
+        "f_high_supply_ghz": f_high / 1e9,
+        "pushing_mhz_per_v": abs(f_high - f_low) / 1e6 / (high - low),
+    }
+
+
+def emit(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("osc", "startup", "push"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    args = parser.parse_args(argv)
+    path = os.path.join(args.dir, f"{args.bench}.txt")
+    try:
+        if args.bench == "osc":
+            if not args.vdd > 0:
+                raise measure.MeasureError("no supply voltage: set SIGNOFF_VDD or --vdd")
+            table = measure.read_table(path, ["tp", "tn", "op", "on", "isupply", "dp", "dn", "vdsat_mn1", "vdsat_mn2"])
+            figures, failures = osc_figures(table, args.vdd)
+            for failure in failures:
+                print(f"osc: measurement failed: {failure}")
+        elif args.bench == "startup":
+            table = measure.read_table(path, ["tp", "tn"])
+            figures = startup_figures(table, enable=5 * NS)
+            if "t90_ns" not in figures:
+                print(f"startup: final swing {figures['swing_vpp']:.3g} Vpp is below 0.8 Vpp, so t90 is not measured")
+        else:
+            table = measure.read_table(path, ["tp_low", "tn_low", "tp_high", "tn_high"])
+            figures = push_figures(table, 1.14, 1.26)
+    except (OSError, measure.MeasureError) as error:
+        print(f"{args.bench}: measurement failed: {error}", file=sys.stderr)
+        return 1
+    emit(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

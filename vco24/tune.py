@@ -1,0 +1,133 @@
+"""Tuning bench of VCO24: one ngspice run a bank code, vtune stepped within the run."""
+
+import concurrent.futures
+import os
+import subprocess
+import sys
+
+from vco24 import measure
+
+NS = 1e-9
+CODES = range(8)
+# vtune plateaus: start-up and the low end, the middle, the high end
+PLATEAUS_NS = ((0, 45), (45, 70), (70, 95))
+SETTLE_NS = 12
+CYCLES = 20
+
+
+def vtune_levels(vdd):
+    return (0.2, 0.5 * vdd, vdd - 0.2)
+
+
+def deck(code, vdd, header, netlist, root):
+    levels = vtune_levels(vdd)
+    points = [f"0 {levels[0]}"]
+    for (start, _), level in zip(PLATEAUS_NS[1:], levels[1:]):
+        points.append(f"{start}n {points[-1].split()[1]}")
+        points.append(f"{start + 0.1:g}n {level}")
+    bits = [(code >> k) & 1 for k in range(3)]
+    drives = "\n".join(f"vb{k} b{k}_drv 0 {vdd if bit else 0}\nrb{k} b{k}_drv b{k} 1k" for k, bit in enumerate(bits))
+    stop = PLATEAUS_NS[-1][1]
+    return DECK.format(code=code, vdd=vdd, header=header, netlist=netlist, root=root, drives=drives,
+                       points=" ".join(points), stop=stop, altermod=ALTERMOD)
+
+
+# The kit's svaricap well diode (vj 0.1 V) gives NaN capacitance above about 55 C, so its
+# instances are switched to the linear temperature law (cta) that the model card already holds.
+ALTERMOD = "\n".join(f"altermod xdut.xvar.xv{k}:dsubw tlevc=1" for k in (1, 2, 3))
+
+DECK = """* VCO24 tune bench, code {code}
+.include {header}
+.include {netlist}
+.include {root}/ip/vco.spice
+.include {root}/ip/vco_coil.spice
+
+vdd vdd 0 {vdd}
+iref iref 0 100u
+rref iref 0 100k
+cref iref 0 1p
+ven en_drv 0 {vdd}
+ren en_drv en 1k
+{drives}
+vtn vtune_drv 0 pwl({points})
+rtn vtune_drv vtune 10k
+
+xdut vdd 0 iref en vtune b0 b1 b2 op on vco
+cop op 0 50f
+con on 0 50f
+
+.ic v(xdut.xcore.dp)=0.5 v(xdut.xcore.dn)=0.4
+.option num_threads=1 method=gear reltol=1e-4
+.control
+save v(xdut.tp) v(xdut.tn)
+{altermod}
+tran 2p {stop}n
+wrdata tune_code{code}.txt v(xdut.tp) v(xdut.tn)
+.endc
+.end
+"""
+
+
+def plateau_frequencies(table):
+    """Frequency in each vtune plateau, over CYCLES cycles after it has settled."""
+    tank = table["tp"] - table["tn"]
+    result = []
+    for start, stop in PLATEAUS_NS:
+        begin = (30 if start == 0 else start + SETTLE_NS) * NS
+        value, end = measure.frequency(table["time"], tank, begin, CYCLES)
+        if end > stop * NS:
+            raise measure.MeasureError(f"plateau {start} to {stop} ns is too short for {CYCLES} cycles")
+        result.append(value)
+    return result
+
+
+def code_range(frequencies):
+    """Range of one code from its plateau frequencies, which must rise with vtune."""
+    if any(b <= a for a, b in zip(frequencies[:-1], frequencies[1:])):
+        raise measure.MeasureError(f"frequency does not rise with vtune: {frequencies}")
+    return frequencies[0], frequencies[-1]
+
+
+def run_code(code, vdd, header, netlist, root, workdir):
+    name = os.path.join(workdir, f"tune_code{code}.sp")
+    with open(name, "w") as handle:
+        handle.write(deck(code, vdd, header, netlist, root))
+    with open(os.path.join(workdir, f"tune_code{code}.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", name], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise measure.MeasureError(f"code {code}: ngspice exited {done.returncode}")
+    table = measure.read_table(os.path.join(workdir, f"tune_code{code}.txt"), ["tp", "tn"])
+    return plateau_frequencies(table)
+
+
+def main():
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ.get("SIGNOFF_DIR", ".")
+    except (KeyError, ValueError) as error:
+        print(f"tune: missing or bad environment: {error}", file=sys.stderr)
+        return 2
+    root = os.getcwd()
+    workers = int(os.environ.get("TUNE_WORKERS", "2"))
+    try:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+            futures = {code: pool.submit(run_code, code, vdd, header, netlist, root, workdir) for code in CODES}
+            plateaus = {code: future.result() for code, future in futures.items()}
+        ranges = {code: code_range(values) for code, values in plateaus.items()}
+        low, high, overlap = measure.tuning_span(ranges)
+        steps = measure.range_in_steps(ranges)
+    except (OSError, measure.MeasureError) as error:
+        print(f"tune: measurement failed: {error}", file=sys.stderr)
+        return 1
+    for code, values in plateaus.items():
+        print(f"code {code}: " + ", ".join(f"{v / 1e9:.4f}" for v in values) + " GHz")
+    print(f"f_low_ghz = {low / 1e9:.6g}")
+    print(f"f_high_ghz = {high / 1e9:.6g}")
+    print(f"overlap_min_mhz = {overlap / 1e6:.6g}")
+    print(f"varactor_range_steps = {steps:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
