@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/vco.toml
-CROSSINGS := ff_cold_wcs ss_hot_bcs ff_hot_low tt_wcs tt_bcs ss_cold_bcs
+CROSSINGS := ss_hot_bcs ff_hot_low tt_wcs tt_bcs
 
 .PHONY: sim test pytest signoff pending crossings
 

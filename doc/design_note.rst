@@ -48,11 +48,12 @@ Sizes
 The NMOS pair (64 um, 16 fingers of 4 um, L 0.13 um) carries 1 mA a side at a Vgs near the
 0.56 V common mode, with gm/Id near 11. The PMOS pair (80 um, 16 fingers of 5 um) carries the
 same current with ts below 0.8 V at tt. Ccpl is large (22 Ohm at 2.44 GHz) because 1 pF lost
-more than half of the drain current to the drain capacitance (doc/failures.rst). The small-signal
+more than half of the drain current to the drain capacitance (Design failures, "No start-up at
+the real band"). The small-signal
 differential conductance of the core seen from the tank was -6.1 mS at 2.42 GHz against about
 3.0 mS of tank loss, in an .ac run with a stand-in tail during sizing. That is twice the loss,
 below the three times that the start-up budget asks. Start-up from tank noise meets its row at
-every corner, with t90 at most 30.3 ns (R1, ss_hot).
+every corner, with t90 at most 30.8 ns (R1, ss_hot).
 
 Rdc sets the damping of the slow differential mode of the PMOS pair through Cb. The core_ac
 bench drives a differential test current into dp and dn and takes the real part of the
@@ -65,13 +66,13 @@ NMOS output conductance and the gate resistors add damping.
 Tuning
 ------
 The bank has binary units of two 156 fF MIMs and a 60 um NMOS switch each, plus a fixed pair of
-20 um MIMs that trims the band. Each unit's switch gate is held at vdd and the unit is switched
+20.2 um MIMs that trims the band. Each unit's switch gate is held at vdd and the unit is switched
 by pulling its switch nodes to ground (on) or vdd (off) through 78 kOhm, so the off switch's
 overlap capacitance does not move with vdd. The varactor is three svaricaps of 6.8 um by 0.8 um
-with 10 fingers, within the PCell limits. The tune bench steps vtune over 0.2 V, vdd/2 and
-vdd - 0.2 V in one run per code. At tt the band is 2.299 to 2.624 GHz and the least overlap of
-adjacent codes is 27 MHz. The tightest corner is ss_hot, with 4.4 MHz of overlap (R1), so the
-varactor range there is just above one bank step.
+with 10 fingers, within the PCell limits. The tune bench starts each code at vtune 0.2 V and
+steps to vdd - 0.2 V, one run per code. At tt the band is 2.286 to 2.620 GHz, the least overlap
+of adjacent codes is 37 MHz and the varactor spans 2.08 bank steps (R1). The tightest corner is
+ss_hot, where the MIMs are 10 % large and the varactor's range is smallest.
 
 NMOS regions at the crossings
 -----------------------------
@@ -81,11 +82,12 @@ and Mn2 where it falls. The least Vdsat - Vds is -292 mV at tt and -376 mV at ss
 both NMOS are saturated there and the mechanism of the technique does not occur in this core.
 The 3 pF Ccpl that start-up needed leaves the drain almost in phase with the tank, and Rdc holds
 the drains' mean at the tank common mode. The attempts at another bias are in
-doc/failures.rst, and the row triode_crossing stays in signoff/pending.
+Design failures ("NMOS not in triode at the crossings"), and the row triode_crossing stays in
+signoff/pending.
 
 Supply pushing
 --------------
-Pushing is 3.5 MHz/V at tt and 9.5 MHz/V at ff_cold (R1), within the 20 MHz/V budget, even
+Pushing is 3.3 MHz/V at tt and 9.2 MHz/V at ff_cold (R1), within the 20 MHz/V budget, even
 though the tail has no cascode (at ss_cold it has only 0.2 V across it).
 
 Crossings

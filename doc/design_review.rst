@@ -43,7 +43,7 @@ Findings of the first review
        exceeds about 1/(alpha gmp).
      - serious
      - Rdc of about 165 Ohm. With 1 kOhm the drain pair showed negative conductance at ff_cold
-       (doc/failures.rst).
+       (Design failures, "Negative drain-pair conductance below the band").
      - Rows lf_conductance and lf_conductance_nodiv (core_ac bench: drain-pair differential
        conductance from 1 MHz to 1 GHz, with and without Cg) and stability at every corner.
        1/(alpha gmp) is 202 Ohm with Cg and 156 Ohm without at ff_cold (core_ac).
@@ -52,7 +52,8 @@ Findings of the first review
        crossings, so the technique's mechanism need not occur.
      - serious
      - Not fixed. Ccpl went to 3 pF for loop gain, which leaves the drain nearly in phase. Three
-       attempts at another bias are recorded in doc/failures.rst.
+       attempts at another bias are recorded in Design failures ("NMOS not in
+       triode at the crossings").
      - Row triode_crossing (osc bench, Vdsat - Vds of each NMOS at its crossing), missed at every
        corner and listed in signoff/pending with its best figure.
    * - F6
@@ -114,9 +115,12 @@ Findings of the second reading
      - serious
      - Held for the first Rdc of 1 kOhm (negative conductance already at ff_cold). Rdc was
        resized to about 165 Ohm.
-     - The crossing corners of design/crossings.toml (``make crossings``), run once outside CI.
-       At ff MOS, -40 C, 1.32 V with wcs resistors the least drain-pair conductance is
-       +1.34 mS with Cg and +0.62 mS without, and t90 is 20.9 ns.
+     - The corner ff_cold_wcs (ff MOS, -40 C, 1.32 V, wcs passives) of the sign-off
+       configuration, so every row runs there in CI. In R1 the least drain-pair conductance there
+       is +1.34 mS with Cg and +0.62 mS without, the worst without Cg. The other crossings
+       run once outside CI (``make crossings``), where slow MOS cold with bcs passives missed the
+       band's low edge and became a corner too (Design failures, "Band low edge missed at a
+       crossing").
    * - C3
      - The phase-noise model leaves out the noise of the tail's reference diode and vbp
        network, which exceeds the tail's own by about 13 dB.

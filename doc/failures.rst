@@ -11,6 +11,14 @@ trim pair had been sized for 1.05 pF of core and buffer capacitance at the tank,
 adds only about 0.2 pF there, because Ccpl sits in series with the drain capacitance. The trim
 pair (xcf1, xcf2 in vco_bank) went from 11.7 um to 20 um squares, which put code 4 at 2.42 GHz.
 
+Band low edge missed at a crossing
+----------------------------------
+The crossings run (``make crossings``) found the lowest frequency at 2.4013 GHz for slow MOS at
+-40 C and 1.08 V with bcs passives, where the MIMs are 10 % small, against at most 2.40 GHz.
+The trim pair went from 20 um to 20.2 um squares (about 21 fF more differential), which moved
+that edge to 2.389 GHz and left the highest frequency at ss_hot at 2.504 GHz. That crossing is
+now a corner of the sign-off configuration.
+
 No start-up at the real band
 ----------------------------
 With Ccpl at 1 pF and 48 um NMOS the VCO oscillated at 3.1 GHz but died at 2.42 GHz (swing
@@ -46,6 +54,14 @@ signoff's netlist moved the devices out of the ``.if`` block, so Cg stayed in. C
 side length from ``cg_side`` (default 5 um), and ``cg_side=0`` gives a zero-size MIM, which was
 checked to carry no current in .ac.
 
+Tune plateaus not settled
+-------------------------
+The first tune bench stepped vtune over three plateaus of 25 ns, each measured 12 ns after its
+step. A run with vtune saved showed the 10 kOhm source and the varactor's well capacitance
+settling with a time constant near 18 ns, so the high end read low (code 4 at 2.446 GHz, not
+2.458 GHz) and the overlap was understated (27 MHz at tt, not 37 MHz). The bench now starts at
+0.2 V from the operating point and steps once to vdd - 0.2 V, with 90 ns to settle.
+
 Tune bench without the other blocks
 -----------------------------------
 The tune command bench first named one cell, and $SIGNOFF_NETLIST then held only that cell.
@@ -68,7 +84,18 @@ triode_crossing is missed at every corner. Three attempts were made and recorded
    gate sits above the drains' mean. With 24 to 48 um NMOS the depth reached +30 to +60 mV, but
    the DC point then has the NMOS in triode and the core no longer started from a 10 uA kick.
    With 8 um NMOS it started, slowly, and the depth at 60 ns was +60 mV on a 0.15 Vpp swing.
-3. A search over the AC-coupled and DC-coupled forms with a smaller tank swing and other Cb/Cg
-   ratios, in a run folder of its own, recorded in the design note.
+3. NMOS gates AC-coupled through 1 pF and biased one weak-inversion diode drop above the tank
+   (a 120 um NMOS from the gate to the tank node, fed about 20 uA from ts), with Ccpl of 2 pF
+   and 1.5 kOhm PMOS gate resistors, so that the drain DC tracks about 35 mV above Vdsat at
+   every corner. Start-up runs from a 10 uA kick gave a depth of +2.7 mV at tt and +5.7 mV at
+   ss_hot but -6.7 mV at ss_cold and -6.9 mV at ff_cold, and at ss_hot the swing settled at
+   0.78 Vpp and t90 exceeded 55 ns. Variants with Ccpl of 1.5 pF reached +22 to +49 mV but lost
+   the swing or the start-up at ss_hot. Both conditions compete: triode needs the drain mean
+   less the quadrature drop below Vdsat (about 0.18 V), while 0.8 Vpp at ss_hot needs a drain
+   mean of at least about 0.24 V, because the drain can't swing below ground. Meeting both
+   takes a drain lag of about 13 degrees, and the smaller Ccpl that gives it removes the
+   loop-gain margin at ss_hot, where the tank Q is lowest.
+
+The runs of all three attempts were made in scratch folders and are not kept in the project.
 
 The row stays in signoff/pending with its best figure on the core as built.

@@ -24,9 +24,9 @@ xu2c tp tn bb2 vdd vss vco_bank_unit
 xu2d tp tn bb2 vdd vss vco_bank_unit
 
 * fixed tank capacitance
-* trim element for the band centre, 414 fF differential, split antiparallel so both plates see both nodes
-xcf1 tp tn cap_cmim w=20u l=20u
-xcf2 tn tp cap_cmim w=20u l=20u
+* trim element for the band centre, 1.23 pF differential, split antiparallel so both plates see both nodes
+xcf1 tp tn cap_cmim w=20.2u l=20.2u
+xcf2 tn tp cap_cmim w=20.2u l=20.2u
 .ends
 
 * One LSB, 62 fF differential step. The switch gate sits at vdd in both states and the

@@ -149,8 +149,8 @@ def test_code_range_must_rise_with_vtune():
 def test_plateau_frequencies_of_a_stepped_sine():
     stop = tune.PLATEAUS_NS[-1][1] * NS
     time = np.arange(0, stop, 1e-12)
-    steps = [2.40e9, 2.43e9, 2.46e9]
-    frequency = np.select([time < 45 * NS, time < 70 * NS], steps[:2], steps[2])
+    steps = [2.40e9, 2.46e9]
+    frequency = np.where(time < 45 * NS, steps[0], steps[1])
     phase = 2 * math.pi * np.cumsum(frequency) * 1e-12
     table = {"time": time, "tp": np.sin(phase), "tn": -np.sin(phase)}
     assert tune.plateau_frequencies(table) == pytest.approx(steps, rel=1e-4)
@@ -159,4 +159,11 @@ def test_plateau_frequencies_of_a_stepped_sine():
 def test_tune_deck_sets_the_code_bits():
     deck = tune.deck(5, 1.2, "header.spice", "cells.spice", "/root")
     assert "vb0 b0_drv 0 1.2" in deck and "vb1 b1_drv 0 0" in deck and "vb2 b2_drv 0 1.2" in deck
-    assert "pwl(0 0.2 45n 0.2 45.1n 0.6 70n 0.6 70.1n 1.0)" in deck
+    assert "pwl(0 0.2 45n 0.2 45.1n 1.0)" in deck
+    assert "tran 2p 145n" in deck
+
+
+def test_tune_fails_without_its_environment(monkeypatch):
+    for name in ("SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert tune.main() != 0

@@ -9,14 +9,15 @@ from vco24 import measure
 
 NS = 1e-9
 CODES = range(8)
-# vtune plateaus: start-up and the low end, the middle, the high end
-PLATEAUS_NS = ((0, 45), (45, 70), (70, 95))
-SETTLE_NS = 12
+# vtune plateaus: start-up at the low end, then the high end. The 10 kOhm source and the
+# varactor's well capacitance settle with a time constant near 18 ns, so the step gets 90 ns.
+PLATEAUS_NS = ((0, 45), (45, 145))
+SETTLE_NS = 90
 CYCLES = 20
 
 
 def vtune_levels(vdd):
-    return (0.2, 0.5 * vdd, vdd - 0.2)
+    return (0.2, vdd - 0.2)
 
 
 def deck(code, vdd, header, netlist, root):

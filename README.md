@@ -33,35 +33,38 @@ higher frequency. iref takes a 100 uA reference current sunk to ground.
 ## Results
 
 All figures come from run R1, `signoff run signoff/vco.toml` on this tree (2026-12-25), on the
-schematic with estimated wire loads. No block is drawn yet, so rows that the specification
+schematic with estimated wire loads. The rows hold at the four corners of the specification
+(tt, ss_hot, ss_cold, ff_cold) and at two crossings found on the way: fast MOS at -40 C and
+1.32 V with wcs passives (ff_cold_wcs), and slow MOS at -40 C and 1.08 V with bcs passives
+(ss_cold_bcs). No block is drawn yet, so rows that the specification
 holds on extracted transistors are met on the schematic only and stay open in
 `signoff/pending`. The phase-noise model is not built, so no phase-noise figure exists yet.
 
 | Figure | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| Lowest frequency, code 7, vtune 0.2 V | at most 2.40 GHz | 2.384 GHz | ff_cold | schematic |
-| Highest frequency, code 0, vtune vdd - 0.2 V | at least 2.48 GHz | 2.521 GHz | ss_hot | schematic |
-| Least overlap of adjacent codes | at least 0 MHz | 4.4 MHz | ss_hot | schematic |
-| Supply pushing, 1.14 to 1.26 V | at most 40 MHz/V | 9.5 MHz/V | ff_cold | schematic |
-| Start-up t90 from enable | at most 50 ns | 30.3 ns | ss_hot | schematic |
-| Start-up swing, last 100 ns | at least 0.8 Vpp | 0.96 Vpp | ss_hot | schematic |
-| Envelope ripple, last 100 ns | at most 5 % | 0.26 % | ss_hot | schematic |
-| Core differential swing | at least 0.8 Vpp | 0.98 Vpp | ss_hot | schematic |
-| Power with buffer and reference | at most 8.5 mW | 3.55 mW | tt | schematic |
-| Frequency at code 4, vtune 0.6 V, 8 mismatch samples | 2.40 to 2.48 GHz | 2.430 to 2.432 GHz | tt | schematic |
-| Buffer output swing, each side | at least 90 % of vdd | 97.5 % | ss_hot | schematic |
-| NMOS Vdsat - Vds at its crossing (project row) | at least 0 mV | -376 mV, missed | ss_cold | schematic |
+| Lowest frequency, code 7, vtune 0.2 V | at most 2.40 GHz | 2.389 GHz | ss_cold_bcs | schematic |
+| Highest frequency, code 0, vtune vdd - 0.2 V | at least 2.48 GHz | 2.516 GHz | ss_hot | schematic |
+| Least overlap of adjacent codes | at least 0 MHz | 13.8 MHz | ss_hot | schematic |
+| Supply pushing, 1.14 to 1.26 V | at most 40 MHz/V | 9.2 MHz/V | ff_cold | schematic |
+| Start-up t90 from enable | at most 50 ns | 30.8 ns | ss_hot | schematic |
+| Start-up swing, last 100 ns | at least 0.8 Vpp | 0.94 Vpp | ss_hot | schematic |
+| Envelope ripple, last 100 ns | at most 5 % | 0.20 % | ss_hot | schematic |
+| Core differential swing | at least 0.8 Vpp | 0.96 Vpp | ss_hot | schematic |
+| Power with buffer and reference | at most 8.5 mW | 3.54 mW | tt | schematic |
+| Frequency at code 4, vtune 0.6 V, 8 mismatch samples | 2.40 to 2.48 GHz | 2.416 to 2.418 GHz | tt | schematic |
+| Buffer output swing, each side | at least 90 % of vdd | 96.9 % | ss_hot | schematic |
+| NMOS Vdsat - Vds at its crossing (project row) | at least 0 mV | -376 mV, missed | ss_cold_bcs | schematic |
 | Drain-pair conductance, 1 MHz to 1 GHz (project row) | at least 0 mS | 1.31 mS | ss_cold | schematic |
-| The same with the divider removed (project row) | at least 0 mS | 0.63 mS | ss_cold | schematic |
+| The same with the divider removed (project row) | at least 0 mS | 0.62 mS | ff_cold_wcs | schematic |
 | Phase noise at 1 MHz, worst corner | at most -112 dBc/Hz | not built | | model |
 | Phase noise at 1 MHz, tt (stretch) | at most -118 dBc/Hz | not built | | model |
 | Divider benefit at tt | at least 2 dB | not built | | model |
 | Model frequency error | at most 0.5 % | not built | | model |
 
 At tt the core takes 2.01 mA, ts sits at 0.78 V, vbp at 0.15 V and the tank common mode at
-0.56 V at the operating point, and alpha is 0.555 (core_ac bench of R1). The design note
-(doc/design_note.rst) explains the sizes. doc/design_review.rst covers each finding of the
-design review, and doc/failures.rst the failures met on the way.
+0.56 V at the operating point, and alpha is 0.555 (core_ac bench of R1). The documents in `doc/` go further: the VCO24 design note explains the
+sizes, the Design review table covers each finding of the review of the plan, and Design
+failures keeps each failure met on the way with its cause and fix.
 
 ## Sign-off
 
@@ -99,7 +102,8 @@ CPU time at one corner, measured with `signoff sim signoff/vco.toml BENCH --corn
 | osc | 12 s (each of 9 runs at tt, with mismatch) | 60 s |
 | push | 22 s | 60 s |
 | startup | 46 s | 150 s |
-| tune | 180 s, 8 runs of 22 s | 8 runs of 60 s |
+| tune | 270 s, 8 runs of 34 s | 8 runs of 60 s |
 | core_ac | 1 s | |
 
-The whole `signoff run`, with the fault, took 2 min 46 s on 8 cores (19 min of CPU).
+The whole `signoff run` (R1), at six corners and with the fault, took 5 min 11 s on 8 cores
+(40 min of CPU).
