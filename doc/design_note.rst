@@ -92,12 +92,56 @@ though the tail has no cascode (at ss_cold it has only 0.2 V across it).
 
 Crossings
 ---------
-``make crossings`` runs core_ac, startup, osc, push and tune at six corners that the ranges
-allow beside the four of the specification: fast MOS at -40 C and 1.32 V with wcs passives, slow
-MOS at 85 C and 1.08 V with bcs passives, fast MOS at 85 C and 1.08 V, typical MOS with wcs and
-with bcs passives, and slow MOS at -40 C with bcs passives. Its results are in the table below
-(one run of each, 2026-12-25). Every row that holds at the four corners held there, except the
-triode row.
+Two crossings that the ranges allow are corners of the sign-off configuration, because a row
+failed or came close there during design: ff_cold_wcs (fast MOS, -40 C, 1.32 V, wcs passives)
+and ss_cold_bcs (slow MOS, -40 C, 1.08 V, bcs passives). ``make crossings`` runs core_ac,
+startup, osc, push and tune once, outside CI, at four more. The table holds that run
+(2026-12-25, on the tree of R1). Every row that holds at the corners of the specification held
+there too, and only the triode row was missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Band (GHz)
+     - Least overlap (MHz)
+     - Pushing (MHz/V)
+     - t90 (ns)
+     - Start-up swing (Vpp)
+     - Drain-pair G, with / without Cg (mS)
+     - Triode depth (mV)
+   * - ss_hot_bcs: ss, 85 C, 1.08 V, bcs
+     - 2.382 to 2.708
+     - 26.9
+     - 2.7
+     - 27.6
+     - 1.06
+     - 2.50 / 2.01
+     - -321
+   * - ff_hot_low: ff, 85 C, 1.08 V, typical passives
+     - 2.274 to 2.603
+     - 31.2
+     - 1.4
+     - 26.4
+     - 0.93
+     - 2.23 / 1.68
+     - -220
+   * - tt_wcs: tt, 27 C, 1.2 V, wcs
+     - 2.201 to 2.529
+     - 29.8
+     - 2.8
+     - 25.7
+     - 1.29
+     - 1.59 / 0.96
+     - -294
+   * - tt_bcs: tt, 27 C, 1.2 V, bcs
+     - 2.381 to 2.722
+     - 46.0
+     - 3.8
+     - 22.4
+     - 1.36
+     - 2.45 / 1.92
+     - -291
 
 Budgets missed
 --------------
