@@ -106,4 +106,5 @@ CPU time at one corner, measured with `signoff sim signoff/vco.toml BENCH --corn
 | core_ac | 1 s | |
 
 The whole `signoff run` (R1), at six corners and with the fault, took 5 min 11 s on 8 cores
-(40 min of CPU).
+(40 min of CPU). `.ci/run` on a clean clone of this tree, with an empty HOME, took 4 min 46 s
+on 8 cores (35 min of CPU) and ended in SIGNOFF OPEN.
