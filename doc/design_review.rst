@@ -46,7 +46,7 @@ Findings of the first review
        (Design failures, "Negative drain-pair conductance below the band").
      - Rows lf_conductance and lf_conductance_nodiv (core_ac bench: drain-pair differential
        conductance from 1 MHz to 1 GHz, with and without Cg) and stability at every corner.
-       1/(alpha gmp) is 202 Ohm with Cg and 156 Ohm without at ff_cold (core_ac).
+       1/(alpha gmp) is 202 Ohm with Cg and 156 Ohm without at ff_cold (core_ac of R1).
    * - F5
      - With Rdc and a large Ccpl the drains follow the tank and both NMOS stay saturated at the
        crossings, so the technique's mechanism need not occur.
@@ -77,7 +77,7 @@ Findings of the first review
      - alpha left out Cgd.
      - minor
      - alpha is the .ac ratio v(gp)/v(dn) at the operating point.
-     - core_ac bench, alpha = 0.555 at tt (0.723 with the divider removed).
+     - core_ac bench, alpha = 0.555 at tt (0.723 with the divider removed), run R1.
    * - F10
      - The power table summed wrongly.
      - minor

@@ -6,7 +6,8 @@ README (``signoff sim signoff/vco.toml BENCH --corner CORNER`` unless said other
 
 Band 0.7 GHz too high
 ---------------------
-The first assembled VCO ran at 3.10 GHz at code 4 and vtune 0.6 V (osc, tt). The bank's fixed
+The first assembled VCO ran at 3.10 GHz at code 4 and vtune 0.6 V (the osc deck at tt, run by
+hand in a scratch folder with a stand-in tail before the tail block existed). The bank's fixed
 trim pair had been sized for 1.05 pF of core and buffer capacitance at the tank, but the core
 adds only about 0.2 pF there, because Ccpl sits in series with the drain capacitance. The trim
 pair (xcf1, xcf2 in vco_bank) went from 11.7 um to 20 um squares, which put code 4 at 2.42 GHz.
@@ -16,16 +17,16 @@ Band low edge missed at a crossing
 The crossings run (``make crossings``) found the lowest frequency at 2.4013 GHz for slow MOS at
 -40 C and 1.08 V with bcs passives, where the MIMs are 10 % small, against at most 2.40 GHz.
 The trim pair went from 20 um to 20.2 um squares (about 21 fF more differential), which moved
-that edge to 2.389 GHz and left the highest frequency at ss_hot at 2.504 GHz. That crossing is
-now a corner of the sign-off configuration.
+that edge to 2.389 GHz and left the highest frequency at ss_hot at 2.516 GHz (R1). That
+crossing is now a corner of the sign-off configuration.
 
 No start-up at the real band
 ----------------------------
 With Ccpl at 1 pF and 48 um NMOS the VCO oscillated at 3.1 GHz but died at 2.42 GHz (swing
-0.04 Vpp after 30 ns from a drain kick). At the lower frequency the coil's parallel resistance
+0.04 Vpp after 30 ns from a drain kick, in the same scratch osc run). At the lower frequency the coil's parallel resistance
 falls from about 600 Ohm to 362 Ohm, and the 1 pF Ccpl against about 0.25 pF on each drain
-delivered less than half of the drain current to the tank. An .ac of the core's differential
-admittance at 2.42 GHz gave -3.9 mS against about 3.0 mS of tank loss. Ccpl went to 3 pF,
+delivered less than half of the drain current to the tank. A scratch .ac of the core's
+differential admittance at 2.42 GHz, with a stand-in tail, gave -3.9 mS against about 3.0 mS of tank loss. Ccpl went to 3 pF,
 the NMOS to 64 um, the tail to 2.0 mA and Cg to 2 x 38 fF, which gave -6.1 mS. This is about
 twice the tank loss at tt, below the three times that the start-up budget asks at ss_hot.
 Start-up from tank noise still meets its row at every corner (worst t90 30 ns, ss_hot).
@@ -57,7 +58,7 @@ checked to carry no current in .ac.
 Tune plateaus not settled
 -------------------------
 The first tune bench stepped vtune over three plateaus of 25 ns, each measured 12 ns after its
-step. A run with vtune saved showed the 10 kOhm source and the varactor's well capacitance
+step. A scratch run of the code 4 deck with vtune saved showed the 10 kOhm source and the varactor's well capacitance
 settling with a time constant near 18 ns, so the high end read low (code 4 at 2.446 GHz, not
 2.458 GHz) and the overlap was understated (27 MHz at tt, not 37 MHz). The bench now starts at
 0.2 V from the operating point and steps once to vdd - 0.2 V, with 90 ns to settle.

@@ -2,7 +2,7 @@
 .subckt vco_core ts tp tn vbp vss cg_side=5u cwire=10f
 
 * NMOS pair, gates on the opposite tank node
-* 64u in 4u fingers: 1.1 mA a side at Vgs near 0.55 V, gm/Id about 11
+* 64u in 4u fingers: 1 mA a side at Vgs near 0.56 V, gm/Id about 11
 xmn1 dp tn vss vss sg13_lv_nmos w=64u l=0.13u ng=16 as=11.5p ad=10.9p ps=81.4u pd=77.4u
 xmn2 dn tp vss vss sg13_lv_nmos w=64u l=0.13u ng=16 as=11.5p ad=10.9p ps=81.4u pd=77.4u
 
