@@ -1,6 +1,12 @@
 * VCO24 osc bench: code 4, vtune 0.6 V, steady oscillation from a drain kick
 .include ../ip/vco.spice
 .include ../ip/vco_coil.spice
+* every leaf, for the configurations that list only one of them
+.include ../ip/vco_tail.spice
+.include ../ip/vco_core.spice
+.include ../ip/vco_varactor.spice
+.include ../ip/vco_bank.spice
+.include ../ip/vco_buffer.spice
 
 * supply and controls
 vdd vdd 0 {vdd}
@@ -33,10 +39,8 @@ altermod xdut.xvar.xv1:dsubw tlevc=1
 altermod xdut.xvar.xv2:dsubw tlevc=1
 altermod xdut.xvar.xv3:dsubw tlevc=1
 save v(xdut.tp) v(xdut.tn) v(op) v(on) i(vdd) v(xdut.xcore.dp) v(xdut.xcore.dn)
-save @n.xdut.xcore.xmn1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xmn2.nsg13_lv_nmos[vdss]
 tran 2p 50n
 let isupply = -i(vdd)
 wrdata osc.txt v(xdut.tp) v(xdut.tn) v(op) v(on) isupply v(xdut.xcore.dp) v(xdut.xcore.dn)
-+ @n.xdut.xcore.xmn1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xmn2.nsg13_lv_nmos[vdss]
 .endc
 .end

@@ -1,6 +1,12 @@
 * VCO24 push bench: code 4, vtune 0.6 V, one copy on 1.14 V and one on 1.26 V
 .include ../ip/vco.spice
 .include ../ip/vco_coil.spice
+* every leaf, for the configurations that list only one of them
+.include ../ip/vco_tail.spice
+.include ../ip/vco_core.spice
+.include ../ip/vco_varactor.spice
+.include ../ip/vco_bank.spice
+.include ../ip/vco_buffer.spice
 
 * two supplies, each copy with its own reference and controls
 vdd_low vdd_low 0 1.14

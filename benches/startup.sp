@@ -1,6 +1,12 @@
 * VCO24 startup bench: enable at 5 ns, started by tank noise only
 .include ../ip/vco.spice
 .include ../ip/vco_coil.spice
+* every leaf, for the configurations that list only one of them
+.include ../ip/vco_tail.spice
+.include ../ip/vco_core.spice
+.include ../ip/vco_varactor.spice
+.include ../ip/vco_bank.spice
+.include ../ip/vco_buffer.spice
 
 * supply and controls
 vdd vdd 0 {vdd}

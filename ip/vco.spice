@@ -1,8 +1,8 @@
 * VCO24 top level with estimated wire loads
-.subckt vco vdd vss iref en vtune b0 b1 b2 op on cg_side=5u
+.subckt vco vdd vss iref en vtune b0 b1 b2 op on
 
 xtail vdd iref en ts vbp vss vco_tail
-xcore ts tp tn vbp vss vco_core cg_side={cg_side}
+xcore ts tp tn vbp vss vco_core
 xcoil tp tn vco_coil
 xvar tp tn vtune vss vco_varactor
 xbank tp tn b0 b1 b2 vdd vss vco_bank

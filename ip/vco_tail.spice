@@ -14,8 +14,8 @@ xcf vg vdd cap_cmim w=6u l=6u
 * enable switch, pulls the tail and vbp mirror gates to vdd while en is low
 xen vg en vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* tail, 19x the reference, 38 fingers of 4u
-xmt ts vg vdd vdd sg13_lv_pmos w=152u l=0.15u ng=38 as=30.08p ad=28.88p ps=175u pd=166.4u
+* tail, 24x the reference, 48 fingers of 4u, 2.5 mA where the divider gains most (Design failures)
+xmt ts vg vdd vdd sg13_lv_pmos w=192u l=0.15u ng=48 as=38p ad=36.48p ps=221u pd=210.2u
 
 * vbp mirror, 0.5x the reference
 xmb y vg vdd vdd sg13_lv_pmos w=4u l=0.15u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -39,7 +40,10 @@ def test_osc_figures_of_a_known_run():
     assert figures["swing_vpp"] == pytest.approx(1.4, rel=1e-4)
     assert figures["power_mw"] == pytest.approx(2.4, rel=1e-9)
     assert figures["out_swing_pct"] == pytest.approx(100.0, rel=1e-9)
-    assert figures["nmos_triode_depth_mv"] == pytest.approx(50.0, abs=0.1)
+
+
+def test_triode_depth_of_a_known_run():
+    assert post.triode_depth(osc_table(), 30 * NS, 50 * NS) == pytest.approx(0.05, abs=1e-4)
 
 
 @pytest.mark.parametrize("op, on", [(1.2, 1.0), (1.0, 1.2)])
@@ -50,16 +54,15 @@ def test_osc_output_swing_is_the_worse_side_in_either_order(op, on):
 
 @pytest.mark.parametrize("depth1, depth2", [(0.05, -0.03), (-0.03, 0.05)])
 def test_triode_depth_is_the_worse_nmos_in_either_order(depth1, depth2):
-    figures, _ = post.osc_figures(osc_table(depth1=depth1, depth2=depth2), vdd=1.2)
-    assert figures["nmos_triode_depth_mv"] == pytest.approx(-30.0, abs=0.1)
+    depth = post.triode_depth(osc_table(depth1=depth1, depth2=depth2), 30 * NS, 50 * NS)
+    assert depth == pytest.approx(-0.03, abs=1e-4)
 
 
 def test_triode_depth_is_taken_at_the_right_crossing():
     # dp swapped into phase with dn: at the rising crossing it is now at its highest
     table = osc_table(depth1=0.05, depth2=0.05)
     table["dp"], table["dn"] = table["dn"], table["dp"]
-    figures, _ = post.osc_figures(table, vdd=1.2)
-    assert figures["nmos_triode_depth_mv"] == pytest.approx(50.0 - 600.0, abs=0.5)
+    assert post.triode_depth(table, 30 * NS, 50 * NS) == pytest.approx(0.05 - 0.6, abs=5e-4)
 
 
 def test_dead_oscillator_still_reports_power_and_output_swing():
@@ -68,7 +71,7 @@ def test_dead_oscillator_still_reports_power_and_output_swing():
     for name in ("tp", "tn", "op", "on"):
         table[name] = flat
     figures, failures = post.osc_figures(table, vdd=1.2)
-    assert "fosc_ghz" not in figures and "nmos_triode_depth_mv" not in figures
+    assert "fosc_ghz" not in figures
     assert any(failure.startswith("fosc_ghz") for failure in failures)
     assert figures["out_swing_pct"] == pytest.approx(0.0)
     assert figures["power_mw"] == pytest.approx(2.4)
@@ -156,11 +159,18 @@ def test_plateau_frequencies_of_a_stepped_sine():
     assert tune.plateau_frequencies(table) == pytest.approx(steps, rel=1e-4)
 
 
-def test_tune_deck_sets_the_code_bits():
-    deck = tune.deck(5, 1.2, "header.spice", "cells.spice", "/root")
+ROOT = str(pathlib.Path(__file__).parent.parent)
+
+
+def test_tune_deck_sets_the_code_bits(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco_bank tp tn b0 b1 b2 vdd vss\n.ends\n")
+    deck = tune.deck(5, 1.2, "header.spice", str(netlist), ROOT)
     assert "vb0 b0_drv 0 1.2" in deck and "vb1 b1_drv 0 0" in deck and "vb2 b2_drv 0 1.2" in deck
     assert "pwl(0 0.2 45n 0.2 45.1n 1.0)" in deck
     assert "tran 2p 145n" in deck
+    assert f".include {ROOT}/ip/vco_core.spice" in deck and "ip/vco_bank.spice" not in deck
+    assert "altermod xdut.xvar.xv3:dsubw tlevc=1" in deck
 
 
 def test_tune_fails_without_its_environment(monkeypatch):

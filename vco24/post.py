@@ -37,7 +37,6 @@ def osc_figures(table, vdd, start=30 * NS, cycles=20):
     attempt("power_mw", lambda: 1e3 * vdd * measure.mean(time, table["isupply"], start, stop))
     attempt("out_swing_pct", lambda: 100.0 * min(
         measure.peak_to_peak(time, table[name], start, stop) for name in ("op", "on")) / vdd)
-    attempt("nmos_triode_depth_mv", lambda: 1e3 * triode_depth(table, start, stop))
     return figures, failures
 
 
@@ -96,7 +95,7 @@ def main(argv=None):
         if args.bench == "osc":
             if not args.vdd > 0:
                 raise measure.MeasureError("no supply voltage: set SIGNOFF_VDD or --vdd")
-            table = measure.read_table(path, ["tp", "tn", "op", "on", "isupply", "dp", "dn", "vdsat_mn1", "vdsat_mn2"])
+            table = measure.read_table(path, ["tp", "tn", "op", "on", "isupply", "dp", "dn"])
             figures, failures = osc_figures(table, args.vdd)
             for failure in failures:
                 print(f"osc: measurement failed: {failure}")

@@ -5,7 +5,7 @@ import os
 import subprocess
 import sys
 
-from vco24 import measure
+from vco24 import circuit, measure
 
 NS = 1e-9
 CODES = range(8)
@@ -21,6 +21,13 @@ def vtune_levels(vdd):
 
 
 def deck(code, vdd, header, netlist, root):
+    leaves = circuit.leaf_includes(netlist, root)
+    with open(netlist) as handle:
+        text = handle.read()
+    if ".subckt vco_varactor" not in text.lower():
+        with open(os.path.join(root, "ip", "vco_varactor.spice")) as handle:
+            text = handle.read()
+    altermod = circuit.varicap_altermods(text, "xdut.xvar")
     levels = vtune_levels(vdd)
     points = [f"0 {levels[0]}"]
     for (start, _), level in zip(PLATEAUS_NS[1:], levels[1:]):
@@ -29,18 +36,14 @@ def deck(code, vdd, header, netlist, root):
     bits = [(code >> k) & 1 for k in range(3)]
     drives = "\n".join(f"vb{k} b{k}_drv 0 {vdd if bit else 0}\nrb{k} b{k}_drv b{k} 1k" for k, bit in enumerate(bits))
     stop = PLATEAUS_NS[-1][1]
-    return DECK.format(code=code, vdd=vdd, header=header, netlist=netlist, root=root, drives=drives,
-                       points=" ".join(points), stop=stop, altermod=ALTERMOD)
+    return DECK.format(code=code, vdd=vdd, header=header, netlist=netlist, leaves=leaves, root=root, drives=drives,
+                       points=" ".join(points), stop=stop, altermod=altermod)
 
-
-# The kit's svaricap well diode (vj 0.1 V) gives NaN capacitance above about 55 C, so its
-# instances are switched to the linear temperature law (cta) that the model card already holds.
-ALTERMOD = "\n".join(f"altermod xdut.xvar.xv{k}:dsubw tlevc=1" for k in (1, 2, 3))
 
 DECK = """* VCO24 tune bench, code {code}
 .include {header}
 .include {netlist}
-.include {root}/ip/vco.spice
+{leaves}.include {root}/ip/vco.spice
 .include {root}/ip/vco_coil.spice
 
 vdd vdd 0 {vdd}

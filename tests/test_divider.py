@@ -1,0 +1,88 @@
+import math
+
+import numpy as np
+import pytest
+
+from vco24 import divider
+from vco24.measure import MeasureError
+
+NS = 1e-9
+F0 = 2.4e9
+CAPACITANCE = {"tp": 6e-12, "dp": 1e-12, "gp": 0.5e-12, "ts": 4e-12}
+
+
+def pilot_table(vbp_shift=5e6, tail_shift=2e6, tau=1 * NS, dp_sign=1.0):
+    """A pilot run with known answers: frequency steps at the vbp and tail steps, a decaying
+    amplitude after the tp kick, and a voltage step of q/C on each kicked node."""
+    p = divider.PILOT
+    time = np.arange(0, p["stop"] * NS, 1e-12)
+    frequency = F0 + np.where(time >= p["vbp_step"] * NS, vbp_shift, 0.0) + np.where(time >= p["tail_step"] * NS, tail_shift, 0.0)
+    phase = 2 * math.pi * np.concatenate([[0.0], np.cumsum(frequency[:-1] * np.diff(time))])
+    kicked = time >= p["tp"] * NS
+    amplitude = 0.7 * (1 + np.where(kicked, 0.02 * np.exp(-(time - p["tp"] * NS) / tau), 0.0))
+
+    def step(node, sign=1.0):
+        return np.where(time >= p[node] * NS, sign * divider.PILOT_CHARGE[node] / CAPACITANCE[node], 0.0)
+
+    return {
+        "time": time,
+        "tp": 0.5 + 0.5 * amplitude * np.sin(phase) + step("tp"),
+        "tn": 0.5 - 0.5 * amplitude * np.sin(phase),
+        "dp": 0.4 + 0.3 * np.sin(phase - 0.2) + step("dp", dp_sign),
+        "gp": 0.2 + 0.2 * np.sin(phase + 2.9) + step("gp"),
+        "ts": 0.8 + 0.01 * np.sin(2 * phase) + step("ts"),
+    }
+
+
+def test_pilot_figures_of_a_known_run():
+    figures = divider.pilot_figures(pilot_table(), "known")
+    assert figures["f0"] == pytest.approx(F0, rel=1e-5)
+    assert figures["k_vbp"] == pytest.approx(2 * math.pi * 5e6 / divider.VBP_STEP, rel=2e-2)
+    assert figures["k_tail"] == pytest.approx(2 * math.pi * 2e6 / divider.TAIL_STEP, rel=2e-2)
+    for node, value in CAPACITANCE.items():
+        assert figures["capacitance"][node] == pytest.approx(value, rel=3e-2), node
+    assert 1.8 * NS < figures["recovery"] < 3.2 * NS
+
+
+def test_a_slower_recovery_is_measured_slower():
+    fast = divider.pilot_figures(pilot_table(tau=1 * NS), "fast")["recovery"]
+    slow = divider.pilot_figures(pilot_table(tau=2 * NS), "slow")["recovery"]
+    assert slow == pytest.approx(2 * fast, rel=0.25)
+
+
+def test_a_negative_sensitivity_keeps_its_sign():
+    figures = divider.pilot_figures(pilot_table(vbp_shift=-5e6, tail_shift=-2e6), "negative")
+    assert figures["k_vbp"] == pytest.approx(-2 * math.pi * 5e6 / divider.VBP_STEP, rel=2e-2)
+    assert figures["k_tail"] == pytest.approx(-2 * math.pi * 2e6 / divider.TAIL_STEP, rel=2e-2)
+
+
+def test_a_kick_that_moves_its_node_the_wrong_way_fails():
+    with pytest.raises(MeasureError):
+        divider.pilot_figures(pilot_table(dp_sign=-1.0), "wrong sign")
+
+
+def test_an_amplitude_that_does_not_recover_fails():
+    with pytest.raises(MeasureError):
+        divider.pilot_figures(pilot_table(tau=40 * NS), "slow mode")
+
+
+def test_a_dead_pilot_fails():
+    table = pilot_table()
+    table["tp"] = table["tn"] = np.full_like(table["time"], 0.5)
+    with pytest.raises(MeasureError):
+        divider.pilot_figures(table, "dead")
+
+
+def test_kick_plan_spaces_the_kicks_by_the_recovery():
+    figures = divider.pilot_figures(pilot_table(), "known")
+    plan, spacing, stop = divider.kick_plan(figures)
+    assert len(plan) == divider.PHASES * len(divider.KICKED)
+    times = np.array([t for _, t, _ in plan])
+    assert np.all(np.diff(times) > figures["recovery"] + divider.WINDOW_CYCLES / F0)
+    assert times[0] >= divider.SETTLE_NS * NS and stop > times[-1]
+    # one full turn of phase per node, 1 % of the node's charge swing each
+    dp = [(t, q) for node, t, q in plan if node == "dp"]
+    phases = [((t - figures["crossing"][0]) * F0) % 1 for t, _ in dp]
+    assert np.allclose(np.diff(phases) % 1, 1 / divider.PHASES, atol=2e-3)
+    expected = divider.KICK_FRACTION * figures["swing"]["dp"] * figures["capacitance"]["dp"]
+    assert all(q == pytest.approx(expected) for _, q in dp)
