@@ -2,16 +2,17 @@ PYTHON ?= python3
 CONFIG := signoff/vco.toml
 ANALOG := signoff/vco_core.toml signoff/vco_varactor.toml signoff/vco_bank.toml
 CROSSINGS := ss_hot_bcs ff_hot_low tt_wcs tt_bcs
-SCRIPTS := $(filter-out %_extract.py,$(wildcard layout/*.py))
+SCRIPTS := $(filter-out %_extract.py layout/merge_fingers.py,$(wildcard layout/*.py))
+MERGED := vco_core
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: sim test pytest layout signoff pending crossings mismatch
+.PHONY: sim test pytest layout extract signoff pending crossings mismatch divider-checks
 
 # osc bench at tt: frequency, swing, power and output swing
 sim:
 	signoff sim $(CONFIG) osc --corner tt --samples 0
 
-test: pytest layout signoff pending
+test: pytest layout extract signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -21,6 +22,13 @@ layout:
 	@mkdir -p build/gds build/extracted
 	@for script in $(SCRIPTS); do $(KLAYOUT) -r $$script || exit 1; done
 	$(PYTHON) layout/vco_varactor_extract.py
+
+# Magic's extraction of the core, matched by signoff, with the parallel fingers merged
+extract:
+	@for cell in $(MERGED); do \
+	  signoff extract design/extract.toml $$cell && \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit 1; \
+	done
 
 # signoff exits 1 on FAIL and 2 on ERROR; OPEN (only pending rows failing) exits 0
 signoff:
@@ -43,9 +51,24 @@ crossings:
 	  done; \
 	done
 
-# Fixed-seed mismatch outside CI: 30 samples of the short benches at tt, 10 of tune at ss_hot
+# Fixed-seed mismatch outside CI: 30 samples of the short benches at tt, 10 of tune at ss_hot.
+# A missed row is printed and the next bench still runs; the target fails at the end.
 mismatch:
-	@for bench in osc startup push core_ac; do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 30 || true; \
-	done
-	signoff sim $(CONFIG) tune --corner ss_hot --samples 10 || true
+	@status=0; \
+	for bench in osc startup push core_ac; do \
+	  signoff sim design/mismatch.toml $$bench --corner tt --out build/mismatch/$$bench || status=1; \
+	done; \
+	signoff sim design/mismatch.toml tune --corner ss_hot --out build/mismatch/tune || status=1; \
+	exit $$status
+
+# The divider bench's kicks against half their size and the other sign, and 16 phases on a
+# 2 ps step against 32 phases on 1 ps, at tt
+CHECKS := build/divider-checks
+divider-checks:
+	signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/base
+	DIVIDER_KICK_PCT=0.5 signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/half
+	DIVIDER_KICK_SIGN=-1 signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/negative
+	DIVIDER_KICK_SIGN=-1 DIVIDER_KICK_PCT=0.5 signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/negative_half
+	DIVIDER_PHASES=32 DIVIDER_STEP_PS=1 signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/fine
+	$(PYTHON) -m vco24.divider_check $(CHECKS)/base/spec/divider/tt \
+	  $(foreach run,half negative negative_half fine,$(CHECKS)/$(run)/spec/divider/tt)

@@ -129,3 +129,89 @@ Findings of the second reading
        resistor are referred to tail current and vbp by .noise at 1 MHz and multiplied by the
        measured frequency sensitivity.
      - Not built yet (pending: model).
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut was read as at a design review, and the plan for the divider, the layout and the
+model went to one reviewer who had no part in it (R1 to R4 from the first, V1 to V5 from the
+second). The core's topology did not change after it, only its sizes and the tail current, so
+no further review was held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A kick estimate put the divider at a loss at tt (-122.8 against -123.1 dBc/Hz) and at
+       ss_hot.
+     - serious
+     - The divider bench was built first and chose the core: Cb 1.35 pF, alpha 0.82 against
+       0.90 without Cg, and a 2.5 mA tail (Design failures, "Divider cost phase noise").
+     - Row divider_benefit at tt in CI (divider bench), and the divider slip fault
+       (tests/faults/divider_slip.patch) aimed at it.
+   * - R2
+     - Band margins of 11 MHz and 36 MHz leave no room for the drawn wiring.
+     - serious
+     - The bank's trim pair was resized after the core, varactor and bank were drawn.
+     - Rows tuning_low, tuning_high and tuning_overlap at every corner with all three leaves
+       extracted (signoff/vco.toml), tuning_overlap with the varactor extracted and
+       tuning_high with the bank extracted at ss_hot (their analog configurations).
+   * - R3
+     - The tail's gate filter passes the reference noise at 1 MHz.
+     - serious
+     - The divider bench refers the noise of the whole tail block to tail current and vbp by
+       .noise at 1 MHz and multiplies it by the frequency sensitivity measured in its pilot
+       run. The filter was not changed. The term is printed as "bias" among the shares.
+     - The divider bench's bias term at tt. Phase noise at every corner comes with the model
+       (pending: model).
+   * - R4
+     - The disabled VCO draws 0.8 mW, nearly all in the buffer.
+     - minor
+     - Not built yet. The buffer's enable comes with the model and the datasheet.
+     - Not built yet (pending: buffer_enable).
+   * - V1
+     - A drawn core breaks every bench that names its insides or removes Cg with cg_side.
+     - serious
+     - The top level lost cg_side and the core lost its wire loads. The divider and core_ac
+       benches build the schematic core from ip/vco_core.spice under names of their own
+       (vco_core_div, vco_core_plain) and print that they are schematic. The triode depth
+       moved from the osc bench to core_ac. The osc, push, startup and tune benches probe only
+       tp, tn, dp and dn, which are labelled in the drawn core.
+     - signoff/vco.toml running green with the layout keys of the core, varactor and bank in
+       place, and the divider slip fault, whose patch to ip/vco_core.spice reaches the
+       divider bench.
+   * - V2
+     - The plan's run times put CI near an hour.
+     - serious
+     - One CPU table for the whole of CI in the README. The analog configurations run their
+       row at ss_hot only. Each command bench runs at most two ngspice processes at once. The
+       extracted core's 68 fingers are merged into six devices (layout/merge_fingers.py),
+       since they made every bench twice as slow.
+     - The README's CPU table and the CI time of the landing.
+   * - V3
+     - The off-current row can't pass while the reference flows.
+     - serious
+     - Not built yet. It comes with the buffer's enable.
+     - Not built yet (pending: buffer_enable).
+   * - V4
+     - The core without Cg still divided (alpha 0.72).
+     - serious
+     - Cb went from 0.4 pF to 1.35 pF, so alpha without Cg is 0.90 at tt, and Rdc from 165 Ohm
+       to 94 Ohm, below 1/(alpha gmp) of that core at ff_cold_wcs (102 Ohm).
+     - core_ac prints alpha and alpha_nodiv, rdc_limit_nodiv_ohm, and rows lf_conductance
+       and lf_conductance_nodiv at every corner. The divider bench prints alpha of both
+       cores.
+   * - V5
+     - The layout fault needs its GDS drawn again, the first-harmonic weight needs its origin
+       tested, and the specification's own layout script would repeat the kit's deck.
+     - minor
+     - The layout fault (tests/faults/core_cross_cut.patch) has build = "make layout". The
+       first-harmonic test comes with the model. The kit's DRC deck that signoff runs holds
+       LU.b and the wide-metal rules, so no script of the project measures them again.
+     - The faults check of signoff/vco_core.toml (lvs). The model's tests (pending: model).

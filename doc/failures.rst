@@ -100,3 +100,87 @@ triode_crossing is missed at every corner. Three attempts were made and recorded
 The runs of all three attempts were made in scratch folders and are not kept in the project.
 
 The row stays in signoff/pending with its best figure on the core as built.
+
+Divider cost phase noise
+------------------------
+The divider bench (``signoff sim signoff/vco.toml divider --corner tt``, schematic core) gave the
+first-cut core, with Cb of 16.3 um (0.4 pF), Cg of 5 um, 5 kOhm gate resistors, Rdc of 165 Ohm
+and a 2.0 mA tail, -108.9 dBc/Hz at 1 MHz with the divider and -114.5 dBc/Hz without it, so the
+divider cost 5.6 dB. The flicker noise of the PMOS pair dominated with the divider (-113.0 dBc/Hz
+from each PMOS against -121.6 dBc/Hz without). That reference was not a plain core either, since
+its alpha was 0.72.
+
+Cb went to 30 um (1.35 pF), which gives the core without Cg an alpha of 0.90 at tt, and Rdc to
+94 Ohm (rppd 3.5 um by 1 um), below the 102 Ohm of 1/(alpha gmp) of that reference at
+ff_cold_wcs. With the large Cb the 5 kOhm gate resistors left a slow gate-bias mode, and the
+amplitude had not recovered 15 ns after a kick, so the gate resistors went to 1.5 kOhm. The
+attempts below were then run on the divider bench at tt, each in a scratch copy of the tree
+with only the named sizes changed (Cb 30 um, Rdc 94 Ohm, 1.5 kOhm gate resistors in every one).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Cg side (um)
+     - alpha with / without Cg
+     - Tail (mA)
+     - With divider (dBc/Hz)
+     - Without (dBc/Hz)
+     - pn_gain_db
+   * - 1
+     - 5
+     - 0.82 / 0.90
+     - 2.0
+     - -116.6
+     - -114.7
+     - +1.90
+   * - 2
+     - 11
+     - 0.60 / 0.90
+     - 2.0
+     - -108.8
+     - -114.7
+     - -5.85
+   * - 3
+     - 11
+     - 0.60 / 0.90
+     - 2.9
+     - -113.1
+     - -108.9
+     - +4.16
+   * - 4
+     - 7
+     - 0.75 / 0.90
+     - 2.0
+     - -113.8
+     - -114.6
+     - -0.77
+   * - 5
+     - 7
+     - 0.75 / 0.90
+     - 2.5
+     - -114.8
+     - -112.1
+     - +2.70
+   * - 6
+     - 5
+     - 0.82 / 0.90
+     - 2.5
+     - -115.4
+     - -112.1
+     - +3.28
+   * - 7
+     - 5
+     - 0.82 / 0.90
+     - 2.9
+     - -110.9
+     - -108.9
+     - +1.98
+
+A strong divider loses at 2 mA, because the PMOS pair switches less hard and its flicker noise
+is turned into phase noise. With more current the plain core runs into the supply, its noise
+from the tail's bias network grows (its frequency moves by -6.6 MHz/mA of tail current at
+2.9 mA, against +2.3 MHz/mA with the divider), and the divider pays. An attempt with 0.26 um PMOS
+of twice the width was not finished, because its larger gate load left the core without Cg at an
+alpha of 0.71. Attempt 6 was kept: a 2.5 mA tail (192 um, 48 fingers) and alpha 0.82, the best
+phase noise with the divider of the cores that meet divider_benefit.

@@ -25,14 +25,20 @@ def test_the_plain_core_loses_exactly_the_cg_instances():
     assert plain[0] == ".subckt core_b ts tp tn vbp vss"
     assert len(full) - len(plain) == 2
     assert caps_between_gates("\n".join(plain)) == []
+    assert all(" gp gn " not in line and " gn gp " not in line for line in plain)
     assert any(" dn gp cap_cmim" in line for line in plain), "Cb must stay as the DC block"
 
 
-def test_cg_returned_to_ground_is_not_taken_for_cg():
+def test_cg_is_taken_out_by_name_wherever_it_is_connected():
     slipped = CORE.replace("xcg1 gp gn cap_cmim", "xcg1 gp vss cap_cmim").replace("xcg2 gn gp cap_cmim", "xcg2 gn vss cap_cmim")
     assert slipped != CORE
+    plain = circuit.schematic_core(slipped, "core_b", divider=False)
+    assert "xcg" not in plain and " gp vss cap_cmim" not in plain
+
+
+def test_a_core_without_two_cg_instances_fails():
     with pytest.raises(MeasureError):
-        circuit.schematic_core(slipped, "core_b", divider=False)
+        circuit.schematic_core(CORE.replace("xcg2 ", "xcq2 "), "core_b", divider=False)
 
 
 def test_a_core_with_other_ports_fails():

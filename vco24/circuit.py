@@ -6,7 +6,6 @@ import re
 from vco24.measure import MeasureError
 
 CORE_PORTS = ("ts", "tp", "tn", "vbp", "vss")
-GATES = {"gp", "gn"}
 
 
 def logical_lines(text):
@@ -49,11 +48,10 @@ def split_instance(line):
 
 
 def is_divider_cap(line):
-    """A MIM whose both plates are on the two PMOS gates, which is what Cg is."""
-    if not line.lower().startswith("x"):
+    """A Cg instance: a MIM named xcg, which bridges the PMOS gates in the core as drawn."""
+    if not line.lower().startswith("xcg"):
         return False
-    _, nodes, cell, _ = split_instance(line)
-    return cell == "cap_cmim" and set(nodes) <= GATES and len(set(nodes)) == 2
+    return split_instance(line)[2] == "cap_cmim"
 
 
 def schematic_core(text, name, divider=True):
@@ -66,8 +64,8 @@ def schematic_core(text, name, divider=True):
     if tuple(header[2:2 + len(CORE_PORTS)]) != CORE_PORTS:
         raise MeasureError(f"vco_core ports are {header[2:]}, expected {' '.join(CORE_PORTS)}")
     kept = [line for line in body if divider or not is_divider_cap(line)]
-    if not divider and len(kept) == len(body):
-        raise MeasureError("vco_core has no MIM between gp and gn to remove")
+    if not divider and len(body) - len(kept) != 2:
+        raise MeasureError(f"vco_core has {len(body) - len(kept)} Cg instances (xcg MIMs), expected 2")
     return "\n".join([f".subckt {name} {' '.join(CORE_PORTS)}", *kept, f".ends {name}", ""])
 
 
