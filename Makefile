@@ -3,10 +3,10 @@ CONFIG := signoff/vco.toml
 ANALOG := signoff/vco_core.toml signoff/vco_varactor.toml signoff/vco_bank.toml
 CROSSINGS := ss_hot_bcs ff_hot_low tt_wcs tt_bcs
 SCRIPTS := $(filter-out %_extract.py layout/merge_fingers.py,$(wildcard layout/*.py))
-MERGED := vco_core
+MERGED := vco_core vco_bank
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: sim test pytest layout extract signoff pending crossings mismatch divider-checks
+.PHONY: sim test pytest layout extract plots signoff pending crossings mismatch divider-checks
 
 # osc bench at tt: frequency, swing, power and output swing
 sim:
@@ -29,6 +29,10 @@ extract:
 	  signoff extract design/extract.toml $$cell && \
 	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit 1; \
 	done
+
+# PNG views of the drawn cells in doc/, from the GDS of make layout
+plots:
+	$(KLAYOUT) -r doc/plot_layouts.py
 
 # signoff exits 1 on FAIL and 2 on ERROR; OPEN (only pending rows failing) exits 0
 signoff:

@@ -28,10 +28,12 @@ xdut vdd 0 iref en vtune b0 b1 b2 op on vco
 cop op 0 50f
 con on 0 50f
 
-* tank noise, one gaussian source a side, 10 ps samples
+* tank noise, one gaussian source a side, 10 ps samples from enable on
+* trrandom gives its first sample at the operating point too, which pulled the floating tank
+* of the disabled VCO to -0.8 V at ss_cold, so the sources start with en at 5 ns.
 .param noise_rms=1e-6
-inoisep 0 xdut.tp dc 0 trrandom(2 10p 0 {noise_rms} 0)
-inoisen 0 xdut.tn dc 0 trrandom(2 10p 0 {noise_rms} 0)
+inoisep 0 xdut.tp dc 0 trrandom(2 10p 5n {noise_rms} 0)
+inoisen 0 xdut.tn dc 0 trrandom(2 10p 5n {noise_rms} 0)
 vprobe probe 0 dc 0 ac 1
 rprobe probe xdut.tp 1g
 

@@ -184,3 +184,43 @@ from the tail's bias network grows (its frequency moves by -6.6 MHz/mA of tail c
 of twice the width was not finished, because its larger gate load left the core without Cg at an
 alpha of 0.71. Attempt 6 was kept: a 2.5 mA tail (192 um, 48 fingers) and alpha 0.82, the best
 phase noise with the divider of the cores that meet divider_benefit.
+
+Slow amplitude recovery with the large Cb
+-----------------------------------------
+With Cb at 30 um the divider bench's pilot found the amplitude still 10 % off 15 ns after a kick
+on tp, because the 5 kOhm gate resistors and the 1.35 pF Cb left a gate-bias mode of about
+7 ns. The gate resistors went to 1.5 kOhm (rppd 1 um by 5.8 um), which put the recovery at
+3 ns (pilot of the divider bench, core with Cg, attempt 6).
+
+Start-up pulled below ground by its own noise source
+----------------------------------------------------
+After the core was resized the startup bench gave t90 of 47.1 ns at ss_cold, 3 ns from the
+limit. The run showed the tank at -0.79 V before enable, because trrandom gives its first
+sample at the operating point, where it pushed current into the floating tank of the disabled
+VCO until the NMOS drain junctions clamped it. The VCO then spent 40 ns charging its tank back
+up. The noise sources now start with en at 5 ns, and the tank sits at 0.04 V before enable.
+With that fix t90 is 28.8 ns at ss_cold and 41.4 ns at ss_hot (``signoff sim signoff/vco.toml
+startup``, schematic bank). The first cut's start-up figures of R1 were made with the same flaw.
+
+The remaining time at ss_hot is bias settling. At enable the tank rises by 0.5 V, and the Cb
+pair couples that rise into the PMOS gates, which must discharge through the gate resistors into
+vbp before the pair has enough gain. The vbp network went from 53 uA into 2.75 kOhm to 160 uA
+into 0.92 kOhm, with the same 0.15 V, to lower its impedance.
+
+Drawn bank too heavy to simulate
+--------------------------------
+The first drawn bank drew each 78 kOhm bias resistor as 15 series segments and each switch as 30
+fingers of 2 um. Magic's extraction held 213 MOS, 210 rppd, 430 nets and 2302 capacitors, and a
+5 ns transient of the whole VCO took 180 s against 12 s with the schematic bank (a scratch run of
+the osc deck). The segments alone, in the schematic, doubled the osc bench's time. The bank was
+drawn again with one bent rppd a side and a few wide switch fingers.
+
+Extracted core fingers
+----------------------
+Magic extracts each of the 68 fingers of the interdigitated pairs as a device of its own, which
+made the osc bench 2.2 times slower (34 s against 16 s at tt). The core's extracted netlist is
+now Magic's (``signoff extract`` on design/extract.toml) with the fingers on the same nets merged
+into one instance each by layout/merge_fingers.py, whose widths, finger counts and junction
+areas add up. Its wiring capacitors are kept as Magic wrote them. The merged netlist runs 4.8 MHz
+(0.2 %) lower at tt than the finger-by-finger one in the same osc bench, which the band's margin
+holds.

@@ -24,9 +24,9 @@ xu2c tp tn bb2 vdd vss vco_bank_unit
 xu2d tp tn bb2 vdd vss vco_bank_unit
 
 * fixed tank capacitance
-* trim element for the band centre, 1.23 pF differential, split antiparallel so both plates see both nodes
-xcf1 tp tn cap_cmim w=20.2u l=20.2u
-xcf2 tn tp cap_cmim w=20.2u l=20.2u
+* trim element for the band centre, 1.09 pF differential, split antiparallel so both plates see both nodes
+xcf1 tp tn cap_cmim w=19.05u l=19.05u
+xcf2 tn tp cap_cmim w=19.05u l=19.05u
 .ends
 
 * One LSB, 62 fF differential step. The switch gate sits at vdd in both states and the
@@ -37,9 +37,14 @@ xcf2 tn tp cap_cmim w=20.2u l=20.2u
 * 156 fF each, sets the step together with the off capacitance
 xcp tp x cap_cmim w=10.2u l=10.2u
 xcn tn y cap_cmim w=10.2u l=10.2u
-* 11 ohm on, unit Q 74 at tt and 48 at ss_hot, 2 um fingers
-xm x vdd y vss sg13_lv_nmos w=60u l=0.13u ng=30 as=12p ad=11.4p ps=76u pd=71.4u
+* 11 ohm on, unit Q 74 at tt and 48 at ss_hot
+* Two halves of 3 fingers of 10 um. In each half x takes the outer diffusion at one end and
+* the inner one next to it, y the other two, so x and y get the same diffusion area.
+xma x vdd y vss sg13_lv_nmos w=30u l=0.13u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+xmb x vdd y vss sg13_lv_nmos w=30u l=0.13u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 * 78 kOhm keeps the off-state tank loss near 1 %, settles in about 50 ns
-xrx x bias vss rppd w=0.5u l=150u b=0
-xry y bias vss rppd w=0.5u l=150u b=0
+* Each resistor is one rppd of 14 strips folded under its MIM, as drawn. l is the PCell's
+* strip length, which LVS reports for a bent rppd, and the model adds the 13 bends to it.
+xrx x bias vss rppd w=0.5u l=10.3u b=13 ps=0.18u
+xry y bias vss rppd w=0.5u l=10.3u b=13 ps=0.18u
 .ends

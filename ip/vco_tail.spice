@@ -17,12 +17,14 @@ xen vg en vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=
 * tail, 24x the reference, 48 fingers of 4u, 2.5 mA where the divider gains most (Design failures)
 xmt ts vg vdd vdd sg13_lv_pmos w=192u l=0.15u ng=48 as=38p ad=36.48p ps=221u pd=210.2u
 
-* vbp mirror, 0.5x the reference
-xmb y vg vdd vdd sg13_lv_pmos w=4u l=0.15u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* core PMOS replica at 1/19 size, keeps the vbp mirror Vsd equal to the tail Vsd
-xmbr vbp vbp y y sg13_lv_pmos w=4.25u l=0.13u ng=1 as=1.445p ad=1.445p ps=9.18u pd=9.18u
-* about 2.75k, sets vbp near 0.15 V at 53 uA
-xrb vbp vss vss rppd w=1u l=10.5u b=0
+* vbp mirror, 1.5x the reference
+xmb y vg vdd vdd sg13_lv_pmos w=12u l=0.15u ng=3 as=2.88p ad=2.88p ps=9.44u pd=9.44u
+* core PMOS replica, keeps the vbp mirror Vsd near the tail Vsd
+xmbr vbp vbp y y sg13_lv_pmos w=12.75u l=0.13u ng=3 as=3.06p ad=3.06p ps=9.94u pd=9.94u
+* about 0.92k, sets vbp near 0.15 V at 160 uA
+* The core's Cb pair couples the tank's rise at enable into vbp through the gate resistors, so
+* vbp is kept low in impedance to let the PMOS gates settle in about 3 ns.
+xrb vbp vss vss rppd w=1u l=3.3u b=0
 * vbp decoupling, small to keep vbp settling short
 xcb vbp vss cap_cmim w=14u l=14u
 

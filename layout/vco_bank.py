@@ -4,14 +4,15 @@ import os
 import pya
 
 # device sizes of ip/vco_bank.spice (um)
-TRIM_CAP = 20.2
+TRIM_CAP = 19.05
 UNIT_CAP = 10.2
 SWITCH_W = 30.0
-SWITCH_NG = 15
+SWITCH_NG = 3
 SWITCH_L = 0.13
 BIAS_W = 0.5
-BIAS_SEGMENT_L = 10.0
-BIAS_SEGMENTS = 15
+BIAS_L = 10.3
+BIAS_BENDS = 13
+BIAS_SPACE = 0.18
 INVERTER_NMOS_W = 0.5
 INVERTER_PMOS_W = 1.0
 INVERTER_L = 0.13
@@ -20,14 +21,14 @@ INVERTER_L = 0.13
 UNITS = [("u0", 0), ("u1a", 1), ("u1b", 1), ("u2a", 2), ("u2b", 2), ("u2c", 2), ("u2d", 2)]
 
 # drawing (um)
-SEGMENT_PITCH = 0.85
-RESISTOR_CLEARANCE = 0.75
+RESISTOR_CLEARANCE = 0.3
+RESISTOR_LIFT = 0.1
 ROW_H = 0.5
 EDGE_W = 0.4
-BUS_H = 0.8
+BUS_W = 0.8
 EXTENSION = 0.3
 GATE_GAP = 1.0
-SPINE_W = 1.0
+PLATE_INSET = 0.45
 RAIL_INSET = 0.06
 BAND_H = 2.0
 BAND_W = 1.8
@@ -45,6 +46,11 @@ PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "TopMetal1": (126
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "TopMetal1": (126, 25)}
 VIA = {"Via1": (0.19, 0.22), "TopVia1": (0.42, 0.42)}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+# instance orientations, MIRROR maps the tp side onto the tn side
+MIRROR = pya.DTrans.M90
+FLIP = pya.DTrans.M0
+TURN = pya.DTrans.R90
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -85,14 +91,12 @@ def pcell(name, **params):
     return pcells[key]
 
 
-def place(parent, child, x, y, mirror=False):
-    # mirror is about the y axis, which maps the tp side onto the tn side
-    turn = pya.DTrans(2, True, 0, 0) if mirror else pya.DTrans()
+def place(parent, child, x, y, turn=pya.DTrans.R0):
     parent.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(snap(x), snap(y)) * turn))
 
 
-def boxes(cell, key):
-    found = [shape.dbbox() for shape in cell.shapes(layout.layer(*key)).each()]
+def boxes(cell, key, turn=pya.DTrans.R0):
+    found = [turn * shape.dbbox() for shape in cell.shapes(layout.layer(*key)).each()]
     return sorted(found, key=lambda box: (box.left, box.bottom))
 
 
@@ -122,86 +126,86 @@ def post(cell, bottom, top, x, y, size=0.4):
 switch = pcell("nmos", w=f"{SWITCH_W:g}u", l=f"{SWITCH_L:g}u", ng=str(SWITCH_NG))
 unit_cap = pcell("cmim", w=f"{UNIT_CAP:g}u", l=f"{UNIT_CAP:g}u")
 trim_cap = pcell("cmim", w=f"{TRIM_CAP:g}u", l=f"{TRIM_CAP:g}u")
-bias = pcell("rppd", w=f"{BIAS_W:g}u", l=f"{BIAS_SEGMENT_L:g}u", b="0", NumberOfSegments=str(BIAS_SEGMENTS),
-             SegmentConnection="Serial", SegmentSpacing=f"{SEGMENT_PITCH:g}u")
+# ps stays under 0.36 um, because from there up to 0.67 um the PCell fails in its pSD notch fill
+# for three strips or more and leaves a broken resistor
+bias = pcell("rppd", w=f"{BIAS_W:g}u", l=f"{BIAS_L:g}u", b=str(BIAS_BENDS), ps=f"{BIAS_SPACE:g}u")
 inverter_nmos = pcell("nmos", w=f"{INVERTER_NMOS_W:g}u", l=f"{INVERTER_L:g}u", ng="1")
 inverter_pmos = pcell("pmos", w=f"{INVERTER_PMOS_W:g}u", l=f"{INVERTER_L:g}u", ng="1")
 
-active = max(boxes(switch, LAYERS["Activ"]), key=lambda box: box.area())
-strips = [box for box in boxes(switch, LAYERS["Metal1"]) if box.height() >= active.height() - 0.01]
+# the switch is turned so that its fingers run from the x bus on the left to the y bus on the right
+active = max(boxes(switch, LAYERS["Activ"], TURN), key=lambda box: box.area())
+rows = sorted((box for box in boxes(switch, LAYERS["Metal1"], TURN) if box.width() >= active.width() - 0.01),
+              key=lambda box: box.bottom)
+gates = boxes(switch, LAYERS["GatPoly"], TURN)
 half = active.width() / 2
 cap_plate = boxes(unit_cap, LAYERS["Metal5"])[0]
 trim_plate = boxes(trim_cap, LAYERS["Metal5"])[0]
-bias_box = bias.dbbox()
-heads = boxes(bias, PIN["Metal1"])
-x_head = min(heads, key=lambda box: (box.left, box.bottom))
-bias_head = max(heads, key=lambda box: (box.right, box.top))
+bias_box = FLIP * bias.dbbox()
+heads = boxes(bias, PIN["Metal1"], FLIP)
+x_head = min(heads, key=lambda box: box.left)
+bias_head = max(heads, key=lambda box: box.right)
 
 # unit: the tp side is drawn at x < 0 and mirrored onto the tn side
 unit = layout.create_cell("vco_bank_unit")
+reach = EXTENSION + BUS_W
 
-bias_x = snap(-half - RESISTOR_CLEARANCE - bias_box.right)
-bias_y = ROW_H + 0.75
+# bias resistors folded under the plates with both heads at the top, x outside and bias inside
+bias_x = snap(-half - reach - RESISTOR_CLEARANCE - bias_box.right)
+bias_y = snap(ROW_H + RESISTOR_LIFT - bias_box.bottom)
+place(unit, bias, bias_x, bias_y, FLIP)
+place(unit, bias, -bias_x, bias_y, FLIP * MIRROR)
 x_post = post(unit, "Metal1", "Metal5", bias_x + x_head.center().x, bias_y + x_head.center().y)
 post(unit, "Metal1", "Metal5", -(bias_x + x_head.center().x), bias_y + x_head.center().y)
-place(unit, bias, bias_x, bias_y)
-place(unit, bias, -bias_x, bias_y, mirror=True)
-plate_x = bias_x - 0.1
+bias_line_y = bias_y + bias_head.center().y
+rect(unit, "Metal1", bias_x + bias_head.left, bias_y + bias_head.bottom, -(bias_x + bias_head.left), bias_y + bias_head.top)
+
+# plates from the x post to just short of the gate contacts, over the x bus
+plate_right = -half - PLATE_INSET
+plate_x = plate_right - cap_plate.width()
+plate_top = x_post.top
 cap_x = plate_x - cap_plate.left
-cap_y = x_post.bottom - 0.2 - cap_plate.bottom
+cap_y = plate_top - cap_plate.top
 place(unit, unit_cap, cap_x, cap_y)
-place(unit, unit_cap, -cap_x, cap_y, mirror=True)
-plate_right = plate_x + cap_plate.width()
-plate_top = cap_y + cap_plate.top
-unit_h = snap(max(plate_top + 0.35, bias_y + bias_box.top + 0.5))
+place(unit, unit_cap, -cap_x, cap_y, MIRROR)
+unit_h = snap(max(bias_y + bias_head.top + 0.25, bias_y + bias_box.top + 0.1, cap_plate.height() + 0.6))
 edge = snap(bias_x - 0.6)
 
-# switch halves with the x bus above and the y bus below each, outside the active, so
-# that x and y meet only inside the device. The gate is a poly ring around each half.
-# The column sits midway between the vss row and the bias line, which both face a bus.
-bias_line_y = bias_y + bias_head.center().y
-reach = EXTENSION + BUS_H
-column = 2 * (active.height() + 2 * reach) + GATE_GAP
-half_b = snap((ROW_H + bias_y + bias_head.bottom - column) / 2 + reach)
-half_a = snap(half_b + active.height() + 2 * reach + GATE_GAP)
-gate_y = snap(half_b + active.height() + reach + GATE_GAP / 2)
-spine_right = snap(-half - 0.6)
-spine_left = spine_right - SPINE_W
-last_x = -half + strips[-2].center().x + 0.155
+# Two identical halves stacked, so that the switch is symmetric under a half turn about its
+# centre, which exchanges x and y. In each half x takes diffusions 0 and 2 and y takes 1 and 3.
+column = 2 * active.height() + GATE_GAP
+half_b = snap((ROW_H + bias_y + bias_head.bottom - column) / 2)
+half_a = snap(half_b + active.height() + GATE_GAP)
+gate_y = snap(half_b + active.height() + GATE_GAP / 2)
 for y in (half_b, half_a):
-    place(unit, switch, -half - active.left, y - active.bottom)
-    top_edge = y + active.height()
-    rect(unit, "GatPoly", -half - 0.3, top_edge + 0.1, half + 0.3, top_edge + 0.35)
-    rect(unit, "GatPoly", -half - 0.3, y - 0.35, half + 0.3, y - 0.1)
-    both(unit, "GatPoly", -half - 0.3, y - 0.35, -half - 0.1, top_edge + 0.35)
-    for index, strip in enumerate(strips):
-        x = -half + strip.center().x
+    shift = pya.DVector(-active.center().x, y - active.bottom)
+    place(unit, switch, shift.x, shift.y, TURN)
+    for index, row in enumerate(rows):
+        middle = row.center().y + shift.y
         if index % 2 == 0:
-            low, high, bus = top_edge - 0.05, top_edge + reach, top_edge + EXTENSION
+            low, high, bus = -half - reach, -half + 0.05, -half - reach
         else:
-            low, high, bus = y - reach, y + 0.05, y - reach
-        rect(unit, "Metal1", x - 0.105, low, x + 0.105, high)
-        vias(unit, "Via1", x - 0.095, bus + 0.05, x + 0.095, bus + BUS_H - 0.05)
-    rect(unit, "Metal2", spine_left, top_edge + EXTENSION, last_x, top_edge + reach)
-    rect(unit, "Metal2", -last_x, y - reach, -spine_left, y - EXTENSION)
-both(unit, "GatPoly", -half - 0.3, half_b + active.height() + 0.1, -half - 0.1, half_a - 0.1)
+            low, high, bus = half - 0.05, half + reach, half + EXTENSION
+        rect(unit, "Metal1", low, middle - 0.105, high, middle + 0.105)
+        vias(unit, "Via1", bus + 0.05, middle - 0.095, bus + BUS_W - 0.05, middle + 0.095)
+
+# gate ring down both ends of the fingers, contacted in the gap between the halves
+lowest = half_b - active.bottom + gates[0].bottom
+highest = half_a - active.bottom + gates[-1].top
+both(unit, "GatPoly", -half - 0.35, lowest, -half - 0.1, highest)
 both(unit, "GatPoly", -half - 0.42, gate_y - 0.15, -half - 0.1, gate_y + 0.15)
 both(unit, "Cont", -half - 0.34, gate_y - 0.08, -half - 0.18, gate_y + 0.08)
 rect(unit, "Metal1", -half - 0.39, gate_y - 0.13, half + 0.39, gate_y + 0.13)
 post(unit, "Metal1", "Metal3", 0, gate_y)
 
-# spines down to the bottom plates, x on the left and y on the right
-x_span = (half_b + active.height() + EXTENSION, half_a + active.height() + reach)
-y_span = (half_b - reach, half_a - EXTENSION)
+# buses up to the plates, x on the left and y on the right
+x_span = (half_b - active.bottom + rows[0].center().y - 0.25, half_a - active.bottom + rows[2].center().y + 0.25)
+y_span = (half_b - active.bottom + rows[1].center().y - 0.25, half_a - active.bottom + rows[3].center().y + 0.25)
 for sign, (low, high) in ((1, x_span), (-1, y_span)):
-    x1, x2 = sorted((sign * spine_left, sign * spine_right))
+    x1, x2 = sorted((sign * (-half - reach), sign * (-half - EXTENSION)))
     rect(unit, "Metal2", x1, low, x2, high)
     stack(unit, "Metal2", "Metal5", (x1 + x2) / 2, (low + high) / 2, 2, int((high - low - 0.3) // 0.41) + 1)
-    x1, x2 = sorted((sign * (plate_right - 0.5), sign * spine_right))
-    rect(unit, "Metal5", x1, low, x2, high)
 
-# bias line between the free heads, vdd on the centre line
-rect(unit, "Metal1", bias_x + bias_head.left, bias_y + bias_head.bottom, -(bias_x + bias_head.left), bias_y + bias_head.top)
+# vdd on the centre line
 rect(unit, "Metal3", -0.2, 0, 0.2, unit_h)
 
 # substrate row and vss edges
