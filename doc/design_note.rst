@@ -1,25 +1,28 @@
 VCO24 design note
 =================
 
-This note explains the first transistor-level VCO24 as built, at the typical corner first and
-then over corners. Figures name their run. R1 is ``signoff run signoff/vco.toml`` of the README,
-and ``core_ac tt`` means ``signoff sim signoff/vco.toml core_ac --corner tt``. Every figure here
-is from the schematic with estimated wire loads, since no block is drawn yet.
+This note explains VCO24 as built, at the typical corner first and then over corners. Figures
+name their run. R2 is ``signoff run`` on every configuration of the README, and ``core_ac tt``
+means ``signoff sim signoff/vco.toml core_ac --corner tt`` on the same tree. In R2 the core, the
+varactor and the bank are drawn and extracted, while the tail, the buffer and the coil stay
+schematic. The core_ac and divider benches build the core's schematic themselves, so their
+figures are schematic whatever is drawn.
 
 Operation
 ---------
-The tail mirror sources about 2 mA into ts, the PMOS sources of the core. The PMOS gates sit at
-vbp through 5 kOhm rppd resistors, and each NMOS gate is tied to the opposite tank node. An rppd
-resistor Rdc of about 165 Ohm across each Ccpl carries the drains' DC to the tank, and the coil
+The tail mirror sources 2.5 mA into ts, the PMOS sources of the core. The PMOS gates sit at vbp
+through 1.5 kOhm rppd resistors, and each NMOS gate is tied to the opposite tank node. An rppd
+resistor Rdc of about 94 Ohm across each Ccpl carries the drains' DC to the tank, and the coil
 shorts tp to tn at DC, so each NMOS is diode connected for the common mode and the tank common
 mode is one NMOS Vgs above ground. The oscillation runs through Ccpl, 3 pF on each side, into
 the tank of the 2 nH coil, the varactor, the bank and the buffer.
 
-The divider feeds each PMOS gate from the opposite drain through Cb (0.4 pF) and bridges the two
-gates with Cg (two 38 fF MIMs with their plates crossed). It lowers the PMOS pair's share of the
-loop gain by alpha.
+The divider feeds each PMOS gate from the opposite drain through Cb (1.35 pF) and bridges the
+two gates with Cg (two 38 fF MIMs with their plates crossed). It lowers the PMOS pair's share of
+the loop gain by alpha, the .ac ratio v(gp)/v(dn) at 2.44 GHz. The topology is that of the first
+cut. Only the sizes and the tail current changed, chosen by the divider bench.
 
-Operating point at tt (core_ac tt)
+Operating point at tt (core_ac tt, schematic core)
 
 .. list-table::
    :header-rows: 1
@@ -27,77 +30,213 @@ Operating point at tt (core_ac tt)
    * - Quantity
      - Value
    * - Tail current into ts
-     - 2.009 mA
+     - 2.50 mA
    * - ts
-     - 0.778 V
+     - 0.804 V
    * - vbp
-     - 0.149 V
+     - 0.148 V
    * - Tank common mode at the operating point
-     - 0.560 V
-   * - alpha, v(gp)/v(dn) at 2.44 GHz
-     - 0.555 (0.723 with the divider removed)
+     - 0.579 V
+   * - alpha, with Cg and with Cg removed
+     - 0.817 and 0.903
    * - gm of one NMOS, one PMOS
-     - 11.3 mS, 8.2 mS
-
-With ideal capacitors alpha would be Cb / (Cb + 2 Cg) = 0.84. The PMOS gate capacitance and
-Cgd take it down to 0.555, and even the core without Cg has 0.723, so the gate capacitance alone
-already divides by about 1.4.
+     - 13.2 mS, 9.2 mS
 
 Sizes
 -----
-The NMOS pair (64 um, 16 fingers of 4 um, L 0.13 um) carries 1 mA a side at a Vgs near the
-0.56 V common mode, with gm/Id near 11. The PMOS pair (80 um, 16 fingers of 5 um) carries the
-same current with ts below 0.8 V at tt. Ccpl is large (22 Ohm at 2.44 GHz) because 1 pF lost
+The NMOS pair (64 um, 16 fingers of 4 um, L 0.13 um) and the PMOS pair (80 um, 16 fingers of
+5 um) are those of the first cut. Ccpl stays at 3 pF (22 Ohm at 2.44 GHz), because 1 pF lost
 more than half of the drain current to the drain capacitance (Design failures, "No start-up at
-the real band"). The small-signal
-differential conductance of the core seen from the tank was -6.1 mS at 2.42 GHz against about
-3.0 mS of tank loss, in an .ac run with a stand-in tail during sizing. That is twice the loss,
-below the three times that the start-up budget asks. Start-up from tank noise meets its row at
-every corner, with t90 at most 30.8 ns (R1, ss_hot).
+the real band").
 
-Rdc sets the damping of the slow differential mode of the PMOS pair through Cb. The core_ac
-bench drives a differential test current into dp and dn and takes the real part of the
-admittance from 1 MHz to 1 GHz. The least value is 1.98 mS at tt and 2.25 mS at ff_cold
-(core_ac tt, core_ac ff_cold). With the divider removed it is 1.40 mS and 1.65 mS. At ff_cold
-gmp is 9.3 mS, so 1/(alpha gmp) is 202 Ohm with Cg and 156 Ohm without, against Rdc of about
-165 Ohm. The admittance stays positive even where Rdc is above 1/(alpha gmp), because the
-NMOS output conductance and the gate resistors add damping.
+Cb sets how plain the reference core is. With Cg removed, alpha is Cb over Cb plus the PMOS gate
+load, about 0.15 pF, so Cb of 1.35 pF (30 um MIM) gives 0.90. Rdc then damps the slow
+differential mode of the PMOS pair through Cb. It must stay below 1/(alpha gmp) of the core
+without Cg, which is 102 Ohm at ff_cold_wcs and 121 Ohm at tt (core_ac of R2). The drain-pair
+conductance from 1 MHz to 1 GHz is least at ff_cold_wcs, 2.20 mS with Cg and 1.83 mS without
+(R2). The 1.5 kOhm gate resistors keep the gate-bias mode of Cb near 2 ns.
+
+The divider bench
+-----------------
+The divider bench runs the whole VCO twice at tt, once with the schematic core and once with the
+same core less its two Cg instances, at the same tail and vbp. For each core a pilot transient
+measures the frequency, the capacitance of each kicked node, the recovery of the amplitude after
+a kick on tp, and the frequency's sensitivity to a 10 mV step of vbp and a 20 uA step of tail
+current. A kicked transient and a reference transient with the same breakpoints and a pinned
+2 ps step then give dphi/dq on dp, gp, tp and ts at 16 phases, each kick 1 % of the node's
+charge swing and spaced by the recovery plus four cycles. The other side's nodes are taken half
+a period away. The reference's node voltages at the 16 dp kicks freeze every MOS and rppd of the
+core for .noise, whose density at the carrier is taken as white and whose excess at 1 MHz as
+flicker. The coil's noise comes from .noise at the carrier. The tail block's current noise at
+twice the carrier enters through the AC part of dphi/dq at ts, and its noise at 1 MHz together
+with that of vbp through the measured sensitivities ("bias" below). Each source then follows
+Hajimiri and Lee with 2 dw^2, in vco24/noise.py.
+
+In R2 the core with the divider gives -114.5 dBc/Hz at 1 MHz and the core without it
+-111.1 dBc/Hz, so pn_gain_db is 3.38 dB. The share of each source, in dB of the total:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - With Cg
+     - Without Cg
+   * - Each NMOS
+     - -10.7
+     - -13.9
+   * - Each PMOS
+     - -8.4
+     - -10.9
+   * - Coil
+     - -15.7
+     - -19.2
+   * - Tail at twice the carrier
+     - -18.5
+     - -21.7
+   * - Tail block and vbp at 1 MHz (bias)
+     - -3.0
+     - -1.3
+   * - Rdc, gate resistors (each)
+     - below -28
+     - below -32
+
+Note that most of the benefit comes from the bias term. The core without Cg moves by
+-6.0 MHz/mA of tail current against -3.0 MHz/mA with Cg, and the tail block's noise at 1 MHz,
+which its 70 MHz gate filter does not reduce, is three quarters of the plain core's phase noise.
+The core's own devices gain less than 1 dB from the divider (white noise of each PMOS
+-123.6 against -122.7 dBc/Hz, of each NMOS -125.4 against -125.1 dBc/Hz), while the bias term is
+-117.5 against -112.4 dBc/Hz. A quieter tail would therefore leave a gain well below 3.4 dB. The attempts
+that led here are in Design failures ("Divider cost phase noise").
+
+``make divider-checks`` runs the same bench with kicks of 0.5 %, of the other sign, and with 32
+phases on a 1 ps step, against the base run. Its record is in the table below.
+
+The run was made once on the tree of R2 (2026-12-25). The divider's gain moves by at most
+0.16 dB, and dphi/dq of each node by at most 7.3 % rms, which holds the 16-phase, 2 ps bench
+that CI runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - With Cg (dBc/Hz)
+     - Without Cg (dBc/Hz)
+     - pn_gain_db
+     - dphi/dq against base, with Cg (% rms, over dp, gp, tp, ts)
+     - The same without Cg
+   * - base: 1 %, 16 phases, 2 ps
+     - -114.47
+     - -111.09
+     - 3.38
+     - reference
+     - reference
+   * - kicks of 0.5 %
+     - -114.42
+     - -111.11
+     - 3.31
+     - 3.2 to 3.5
+     - 2.5 to 3.3
+   * - kicks of -1 %
+     - -114.33
+     - -111.11
+     - 3.22
+     - 1.3 to 6.0
+     - 1.4 to 5.8
+   * - kicks of -0.5 %
+     - -114.36
+     - -111.12
+     - 3.24
+     - 1.1 to 5.1
+     - 1.3 to 4.7
+   * - 32 phases, 1 ps step
+     - -114.46
+     - -111.13
+     - 3.34
+     - 3.9 to 5.9
+     - 4.5 to 7.3
 
 Tuning
 ------
-The bank has binary units of two 156 fF MIMs and a 60 um NMOS switch each, plus a fixed pair of
-20.2 um MIMs that trims the band. Each unit's switch gate is held at vdd and the unit is switched
-by pulling its switch nodes to ground (on) or vdd (off) through 78 kOhm, so the off switch's
-overlap capacitance does not move with vdd. The varactor is three svaricaps of 6.8 um by 0.8 um
-with 10 fingers, within the PCell limits. The tune bench starts each code at vtune 0.2 V and
-steps to vdd - 0.2 V, one run per code. At tt the band is 2.286 to 2.620 GHz, the least overlap
-of adjacent codes is 37 MHz and the varactor spans 2.08 bank steps (R1). The tightest corner is
-ss_hot, where the MIMs are 10 % large and the varactor's range is smallest.
+The bank has binary units of two 156 fF MIMs and a 60 um NMOS switch each (two halves of three
+10 um fingers), plus a fixed pair of 19.05 um MIMs that trims the band. Each unit's switch gate
+is held at vdd and the unit is switched by pulling its switch nodes to ground (on) or vdd (off)
+through 78 kOhm bent rppd resistors, so the off switch's overlap capacitance does not move with
+vdd. The varactor is three svaricaps of 6.8 um by 0.8 um with 10 fingers. The tune bench starts
+each code at vtune 0.2 V and steps to vdd - 0.2 V, one run per code.
+
+The trim pair was resized once the core, the varactor and the bank were drawn (R2 of the first
+review). With all three extracted the band reaches 2.383 GHz at ss_cold_bcs and 2.500 GHz at
+ss_hot, which leaves 17 MHz and 20 MHz to the limits, and the least overlap of adjacent codes is
+16.8 MHz at ss_hot (R2). At tt the band is 2.287 to 2.591 GHz and the varactor spans 2.2 bank
+steps.
 
 NMOS regions at the crossings
 -----------------------------
-The osc bench takes Vdsat (the model's vdss) and Vds of each NMOS at the tank crossing that its
-drain is heading into. Mn1's drain dp lags tp, so it is judged where the tank rises through zero,
-and Mn2 where it falls. The least Vdsat - Vds is -292 mV at tt and -376 mV at ss_cold (R1), so
-both NMOS are saturated there and the mechanism of the technique does not occur in this core.
-The 3 pF Ccpl that start-up needed leaves the drain almost in phase with the tank, and Rdc holds
-the drains' mean at the tank common mode. The attempts at another bias are in
-Design failures ("NMOS not in triode at the crossings"), and the row triode_crossing stays in
-signoff/pending.
+The core_ac bench runs a 45 ns transient of the schematic core and takes Vdsat (the model's
+vdss) and Vds of each NMOS at the tank crossing that its drain is heading into. The least
+Vdsat - Vds is -293 mV at tt and -382 mV at ss_cold (R2), so both NMOS are saturated there and
+the mechanism of the paper does not occur in this core either. The row triode_crossing stays in
+signoff/pending with its best figure.
 
-Supply pushing
---------------
-Pushing is 3.3 MHz/V at tt and 9.2 MHz/V at ff_cold (R1), within the 20 MHz/V budget, even
-though the tail has no cascode (at ss_cold it has only 0.2 V across it).
+Supply pushing and start-up
+---------------------------
+Pushing is 5.2 MHz/V at tt and 12.1 MHz/V at ff_cold (R2), within the 20 MHz/V budget. Start-up
+from tank noise reaches 90 % of its final swing in 26.1 ns at tt and 38.2 ns at ss_hot (R2).
+At ss_hot most of that is bias settling, because the Cb pair couples the tank's rise at enable
+into the PMOS gates (Design failures, "Start-up pulled below ground by its own noise source").
+
+Layout
+------
+Each drawn cell is one script under ``layout/`` that places the kit's PCells, and ``make
+layout`` writes its GDS to build/gds. ``make extract`` then takes Magic's extraction of the core
+and the bank through ``signoff extract`` and merges the parallel fingers of each MOS
+(layout/merge_fingers.py), which keeps every wiring capacitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Matching
+     - Extraction
+   * - vco_core
+     - 110.2 by 88.9
+     - Each pair one row of 34 fingers, interdigitated ABBA ABBA with a dummy finger at each
+       end. Ccpl, Rdc, Cb, Cg and the gate resistors mirrored about the centre line.
+     - Magic, fingers merged. Drains carry about 56 fF each of wiring.
+   * - vco_varactor
+     - 71.2 by 11.9
+     - Three svaricaps in a row, tp along G1 and tn along G2, mirrored about the centre line.
+     - Devices from the kit's KLayout LVS deck and capacitors from Magic
+       (layout/vco_varactor_extract.py), since Magic can't extract the svaricap.
+   * - vco_bank
+     - 33.7 by 140.3
+     - Seven units stacked, each mirrored about the vertical centre line, with the trim pair
+       turned by 180 degrees so both rails see the same load.
+     - Magic, fingers merged. tp and tn carry 33 fF each of wiring.
+
+Most of the varactor's 78 fF of extracted capacitance lies inside the PCell and is already in
+the kit's model, so its extracted netlist reads about 36 fF high between tp and tn. signoff takes
+a project's own netlist only if it holds at least half of Magic's capacitance, so the excess
+stays in, which errs towards a lower band. The kit's DRC deck that signoff runs holds LU.b and
+the wide-metal rules.
+
+.. image:: vco_core.png
+.. image:: vco_varactor.png
+.. image:: vco_bank.png
+
+The PNG views are made by ``make plots`` (doc/plot_layouts.py) from the GDS of ``make layout``.
 
 Crossings
 ---------
 Two crossings that the ranges allow are corners of the sign-off configuration, because a row
 failed or came close there during design: ff_cold_wcs (fast MOS, -40 C, 1.32 V, wcs passives)
 and ss_cold_bcs (slow MOS, -40 C, 1.08 V, bcs passives). ``make crossings`` runs core_ac,
-startup, osc, push and tune once, outside CI, at four more. The table holds that run
-(2026-12-25, on the tree of R1). Every row that holds at the corners of the specification held
-there too, and only the triode row was missed.
+startup, osc, push and tune once, outside CI, at four more. The table holds that run, on the
+tree of R2 with all three leaves extracted.
+
+Every row that holds at the corners of the specification held there too, and only the triode row
+was missed.
 
 .. list-table::
    :header-rows: 1
@@ -111,50 +250,131 @@ there too, and only the triode row was missed.
      - Drain-pair G, with / without Cg (mS)
      - Triode depth (mV)
    * - ss_hot_bcs: ss, 85 C, 1.08 V, bcs
-     - 2.382 to 2.708
-     - 26.9
-     - 2.7
-     - 27.6
-     - 1.06
-     - 2.50 / 2.01
-     - -321
+     - 2.377 to 2.671
+     - 29.4
+     - 0.05
+     - 32.3
+     - 1.38
+     - 4.12 / 3.89
+     - -302
    * - ff_hot_low: ff, 85 C, 1.08 V, typical passives
-     - 2.274 to 2.603
-     - 31.2
-     - 1.4
-     - 26.4
-     - 0.93
-     - 2.23 / 1.68
-     - -220
+     - 2.275 to 2.575
+     - 32.8
+     - 4.3
+     - 28.2
+     - 1.24
+     - 3.56 / 3.29
+     - -211
    * - tt_wcs: tt, 27 C, 1.2 V, wcs
-     - 2.201 to 2.529
-     - 29.8
-     - 2.8
-     - 25.7
-     - 1.29
-     - 1.59 / 0.96
+     - 2.207 to 2.510
+     - 31.0
+     - 4.5
+     - 27.4
+     - 1.58
+     - 2.67 / 2.35
      - -294
    * - tt_bcs: tt, 27 C, 1.2 V, bcs
-     - 2.381 to 2.722
-     - 46.0
-     - 3.8
-     - 22.4
-     - 1.36
-     - 2.45 / 1.92
-     - -291
+     - 2.375 to 2.682
+     - 46.4
+     - 6.0
+     - 24.7
+     - 1.62
+     - 3.96 / 3.69
+     - -292
+
+Mismatch
+--------
+``make mismatch`` runs design/mismatch.toml, which repeats the rows of the specification with 30
+fixed-seed samples of the osc, startup, push and core_ac benches at tt and 10 of tune at ss_hot.
+
+The table holds that run (2026-12-25, on the tree of R2, with the core, varactor and bank
+extracted). Every sample met every row. The pushing samples come from a second run of the push
+bench after it was changed to one copy of the VCO (Design failures, "Pushing read from two
+mismatch samples"). The run ends in an error because its core_ac bench also carries the
+triode row, which is missed without mismatch too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Samples
+     - Spread
+     - Worst sample
+     - Limit
+   * - Frequency, code 4, vtune 0.6 V
+     - 30 at tt
+     - 2.4059 to 2.4087 GHz
+     - 2.4059 GHz, sample 25
+     - 2.40 to 2.48 GHz
+   * - Core swing
+     - 30 at tt
+     - 1.557 to 1.668 Vpp
+     - 1.557 Vpp, sample 5
+     - at least 0.8 Vpp
+   * - Power
+     - 30 at tt
+     - 4.11 to 4.38 mW
+     - 4.38 mW, sample 21
+     - at most 8.5 mW
+   * - Buffer output swing
+     - 30 at tt
+     - 104.2 to 104.6 %
+     - 104.2 %, sample 30
+     - at least 90 %
+   * - Start-up t90
+     - 30 at tt
+     - 23.2 to 26.3 ns
+     - 26.3 ns, sample 19
+     - at most 50 ns
+   * - Start-up swing
+     - 30 at tt
+     - 1.554 to 1.665 Vpp
+     - 1.554 Vpp, sample 5
+     - at least 0.8 Vpp
+   * - Envelope ripple
+     - 30 at tt
+     - 0.009 to 0.075 %
+     - 0.075 %, sample 13
+     - at most 5 %
+   * - Pushing
+     - 30 at tt
+     - 4.6 to 6.5 MHz/V
+     - 6.5 MHz/V, sample 21
+     - at most 40 MHz/V
+   * - Drain-pair conductance, with Cg
+     - 30 at tt
+     - 3.08 to 3.39 mS
+     - 3.08 mS, sample 21
+     - at least 0 mS
+   * - Drain-pair conductance, without Cg
+     - 30 at tt
+     - 2.79 to 3.10 mS
+     - 2.79 mS, sample 21
+     - at least 0 mS
+   * - Lowest frequency
+     - 10 at ss_hot
+     - 2.2062 to 2.2077 GHz
+     - 2.2077 GHz, sample 2
+     - at most 2.40 GHz
+   * - Highest frequency
+     - 10 at ss_hot
+     - 2.4994 to 2.5005 GHz
+     - 2.4994 GHz, sample 5
+     - at least 2.48 GHz
+   * - Least overlap
+     - 10 at ss_hot
+     - 16.73 to 16.95 MHz
+     - 16.73 MHz, sample 2
+     - at least 0 MHz
 
 Budgets missed
 --------------
-These budgets of the plan are missed by the first cut. None is a row of the specification. The
-tail and buffer figures come from the blocks' own first-cut benches, which were run once in
-scratch folders and are not kept in the project.
+These budgets of the plan are missed. None is a row of the specification.
 
-- vbp is 0.14 to 0.16 V against 0.2 to 0.35 V. With 80 um PMOS a higher vbp puts ts above 0.88 V
-  at ss_cold.
-- The tail's gate settles in about 14 ns at ss_hot and ss_cold against 10 ns, since only the
-  100 uA reference discharges the gate after enable. Start-up still meets 50 ns.
+- ts reaches 0.894 V at ss_cold against at most 0.88 V, which leaves the tail 0.19 V, because
+  the 2.5 mA tail needs more PMOS Vsg (core_ac of R2).
+- vbp is 0.13 to 0.17 V against 0.2 to 0.35 V. A higher vbp raises ts further at ss_cold.
 - The tail's gate filter corner is about 70 MHz, so the reference's noise at 1 MHz reaches the
-  tail current unfiltered. The phase-noise model must include it.
-- The core's negative conductance at start-up is twice the tank loss, not three times.
+  tail current unfiltered. It is the largest term of the divider bench.
 - The buffer's input capacitance moves by 8 fF/V of vdd (differential), about 4.6 MHz/V against
-  a 4 MHz/V share. The pushing row is met with margin.
+  a 4 MHz/V share, from the first cut's buffer bench. The pushing row is met with margin.

@@ -3,8 +3,9 @@ Design review
 
 The plan of VCO24 was reviewed before design work, by reviewers who read only the
 specification and the plan (findings F1 to F11), and a second reading of the plan followed
-(findings C1 to C3). Each row gives the failing case, its severity, the fix or the reason for
-none, and the test or run that covers it in this project. Runs are named as in the README.
+(findings C1 to C3). The first cut and the plan for its next steps were reviewed later
+(findings R1 to R4 and V1 to V5). Each row gives the failing case, its severity, the fix or the reason for
+none, and the test or run that covers it in this project. Runs are named as in the README and the design note.
 
 Findings of the first review
 ----------------------------
@@ -29,24 +30,28 @@ Findings of the first review
      - Equation (2) of the paper reads 3 dB optimistic.
      - serious
      - Hajimiri and Lee's form with 2 dw^2.
-     - Not built yet. The known-answer test (-127.6 dBc/Hz) comes with the model (pending: model).
+     - tests/test_noise.py: the tank case gives -127.6 dBc/Hz within 0.1 dB, and twice the density
+       or twice the kick charge moves it by 3 dB or 6 dB. The phase_noise row comes with the
+       model (pending: model).
    * - F3
      - t90 against the run's own final amplitude passes a dead core.
      - serious
      - The startup bench runs 210 ns and prints t90 only when the swing over the last 100 ns is
        at least 0.8 Vpp.
      - startup, startup_swing and stability rows at every corner. tests/test_post.py checks that
-       a dead core and a 0.5 Vpp core print no t90. The enable fault of the wrong sense
+       a dead core and a 0.5 Vpp core print no t90. The bench's noise sources start with en, so
+       that they no longer pull the disabled tank below ground (Design failures). The enable fault of the wrong sense
        (tests/faults/tail_enable_sense.patch) fails the function row (faults check passed).
    * - F4
      - The PMOS pair through Cb forms a slow differential mode that latches or squegs when Rdc
        exceeds about 1/(alpha gmp).
      - serious
-     - Rdc of about 165 Ohm. With 1 kOhm the drain pair showed negative conductance at ff_cold
+     - Rdc of about 94 Ohm. With 1 kOhm the drain pair showed negative conductance at ff_cold
        (Design failures, "Negative drain-pair conductance below the band").
      - Rows lf_conductance and lf_conductance_nodiv (core_ac bench: drain-pair differential
        conductance from 1 MHz to 1 GHz, with and without Cg) and stability at every corner.
-       1/(alpha gmp) is 202 Ohm with Cg and 156 Ohm without at ff_cold (core_ac of R1).
+       1/(alpha gmp) of the core without Cg is 102 Ohm at ff_cold_wcs (core_ac of R2). The
+       divider bench prints the envelope ripple of both cores.
    * - F5
      - With Rdc and a large Ccpl the drains follow the tank and both NMOS stay saturated at the
        crossings, so the technique's mechanism need not occur.
@@ -54,14 +59,16 @@ Findings of the first review
      - Not fixed. Ccpl went to 3 pF for loop gain, which leaves the drain nearly in phase. Three
        attempts at another bias are recorded in Design failures ("NMOS not in
        triode at the crossings").
-     - Row triode_crossing (osc bench, Vdsat - Vds of each NMOS at its crossing), missed at every
-       corner and listed in signoff/pending with its best figure.
+     - Row triode_crossing (core_ac bench on the schematic core, Vdsat - Vds of each NMOS at its
+       crossing), missed at every corner and listed in signoff/pending with its best figure.
    * - F6
      - The run-time budget did not add up.
      - serious
-     - Benches were timed (README, run times). vtune is stepped within one run per code.
-     - The README's run-time table. The model's pinned step and kick linearity come with the
-       model (pending: model).
+     - Benches were timed (README, run times). vtune is stepped within one run per code. The
+       divider bench kicks every node in one transient at 16 phases against one reference on
+       the same breakpoints and a pinned 2 ps step.
+     - The README's CPU table. The kick linearity and the 16-phase result against 32 phases at
+       1 ps, recorded once by make divider-checks (design note, "The divider bench").
    * - F7
      - Tuning gaps at the slow corners.
      - serious
@@ -77,7 +84,7 @@ Findings of the first review
      - alpha left out Cgd.
      - minor
      - alpha is the .ac ratio v(gp)/v(dn) at the operating point.
-     - core_ac bench, alpha = 0.555 at tt (0.723 with the divider removed), run R1.
+     - core_ac bench, alpha = 0.817 at tt (0.903 with the divider removed), run R2.
    * - F10
      - The power table summed wrongly.
      - minor
@@ -87,9 +94,8 @@ Findings of the first review
      - svaricap sizes outside the PCell's range simulate but can't be drawn.
      - minor
      - W 6.8 um, L 0.8 um, Nx 10, Ny 1.
-     - tests/test_netlists.py holds every svaricap of vco_varactor to the PCell limits. The
-       layout script drawing the same instances (lvs) is not built yet (pending:
-       layout_vco_varactor).
+     - tests/test_netlists.py holds every svaricap of vco_varactor to the PCell limits, and
+       layout/vco_varactor.py draws the same instances (lvs of signoff/vco_varactor.toml).
 
 Findings of the second reading
 ------------------------------
@@ -125,10 +131,11 @@ Findings of the second reading
      - The phase-noise model leaves out the noise of the tail's reference diode and vbp
        network, which exceeds the tail's own by about 13 dB.
      - serious
-     - The rule is in the model's pending row: the reference diode, the vbp mirror and
-       resistor are referred to tail current and vbp by .noise at 1 MHz and multiplied by the
-       measured frequency sensitivity.
-     - Not built yet (pending: model).
+     - The divider bench refers the whole tail block (reference diode, vbp mirror and resistor,
+       tail device) to tail current and vbp by .noise at 1 MHz and multiplies it by the
+       frequency sensitivity measured in its pilot run.
+     - The divider bench's bias term at tt (R2: -117.5 dBc/Hz with Cg, -112.4 dBc/Hz without,
+       the largest term of both cores). Every corner comes with the model (pending: model).
 
 Findings of the review of the first cut
 ---------------------------------------

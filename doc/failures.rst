@@ -224,3 +224,20 @@ into one instance each by layout/merge_fingers.py, whose widths, finger counts a
 areas add up. Its wiring capacitors are kept as Magic wrote them. The merged netlist runs 4.8 MHz
 (0.2 %) lower at tt than the finger-by-finger one in the same osc bench, which the band's margin
 holds.
+
+Band top missed after extraction
+--------------------------------
+With the core and the varactor extracted and the resized core, the top of the band fell to
+2.444 GHz at ss_hot against at least 2.48 GHz (``signoff sim signoff/vco.toml tune``), because
+the drawn drains carry about 56 fF of wiring each against the 10 fF estimate and Cb grew to
+1.35 pF. The drawn bank adds about 50 fF at code 0. The trim pair went from 20.2 um to 19.2 um
+squares, which gave 2.488 GHz at ss_hot and 2.375 GHz at ss_cold_bcs, and then to 19.05 um,
+which centres the band between the two limits (2.500 GHz and 2.383 GHz in R2).
+
+Pushing read from two mismatch samples
+--------------------------------------
+The first ``make mismatch`` gave pushing from 0.6 to 22.9 MHz/V over 30 samples at tt, against
+5.2 MHz/V without mismatch. The push bench ran two copies of the VCO, one on each supply, and
+each copy drew its own mismatch, so the figure held the frequency difference of two samples.
+The bench now runs one copy twice, on 1.14 V and then on 1.26 V, which keeps one sample. Its
+nominal figure is unchanged (5.247 MHz/V at tt), and the 30 samples now give 4.6 to 6.5 MHz/V.

@@ -103,18 +103,15 @@ def test_startup_of_a_dead_core_prints_no_t90():
     assert figures == {"swing_vpp": 0.0}
 
 
-def push_table(f_low, f_high, stop=50 * NS):
+def push_table(frequency, stop=50 * NS):
     time = np.arange(0, stop, 1e-12)
-    table = {"time": time}
-    for name, frequency in (("low", f_low), ("high", f_high)):
-        table[f"tp_{name}"] = 0.5 + 0.3 * np.sin(2 * math.pi * frequency * time)
-        table[f"tn_{name}"] = 0.5 - 0.3 * np.sin(2 * math.pi * frequency * time)
-    return table
+    return {"time": time, "tp": 0.5 + 0.3 * np.sin(2 * math.pi * frequency * time),
+            "tn": 0.5 - 0.3 * np.sin(2 * math.pi * frequency * time)}
 
 
 @pytest.mark.parametrize("f_low, f_high", [(2.44e9, 2.4424e9), (2.4424e9, 2.44e9)])
 def test_pushing_of_a_known_shift_in_either_sense(f_low, f_high):
-    figures = post.push_figures(push_table(f_low, f_high), 1.14, 1.26)
+    figures = post.push_figures(push_table(f_low), push_table(f_high), 1.14, 1.26)
     assert figures["f_low_supply_ghz"] == pytest.approx(f_low / 1e9, rel=1e-6)
     assert figures["f_high_supply_ghz"] == pytest.approx(f_high / 1e9, rel=1e-6)
     # 2.4 MHz over 0.12 V
@@ -124,6 +121,9 @@ def test_pushing_of_a_known_shift_in_either_sense(f_low, f_high):
 def test_main_fails_on_a_missing_waveform(tmp_path, capsys):
     assert post.main(["osc", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
     assert "measurement failed" in capsys.readouterr().err
+    table = push_table(2.44e9)
+    np.savetxt(tmp_path / "push_low.txt", np.column_stack([table["time"], table["tp"], table["time"], table["tn"]]))
+    assert post.main(["push", "--dir", str(tmp_path)]) == 1
 
 
 def test_main_fails_without_a_supply(tmp_path):
@@ -131,11 +131,9 @@ def test_main_fails_without_a_supply(tmp_path):
 
 
 def test_main_prints_figures(tmp_path, capsys):
-    table = push_table(2.44e9, 2.441e9)
-    columns = []
-    for name in ("tp_low", "tn_low", "tp_high", "tn_high"):
-        columns += [table["time"], table[name]]
-    np.savetxt(tmp_path / "push.txt", np.column_stack(columns))
+    for side, frequency in (("low", 2.44e9), ("high", 2.441e9)):
+        table = push_table(frequency)
+        np.savetxt(tmp_path / f"push_{side}.txt", np.column_stack([table["time"], table["tp"], table["time"], table["tn"]]))
     assert post.main(["push", "--dir", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "pushing_mhz_per_v = 8.33" in out

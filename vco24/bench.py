@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import sys
 import threading
 
 from vco24 import circuit, measure
@@ -105,3 +106,14 @@ def run(setup, name, text):
     return values
 
 
+
+
+def signoff_environment(bench):
+    """Supply, header, netlist and run folder that signoff gives a command bench, or None."""
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except (KeyError, ValueError) as error:
+        print(f"{bench}: missing or bad environment: {error}", file=sys.stderr)
+        return None
+    return vdd, header, netlist, os.environ.get("SIGNOFF_DIR", ".")

@@ -8,7 +8,7 @@ import os
 import sys
 
 from vco24 import measure, post
-from vco24.bench import Setup, run, vco_deck
+from vco24.bench import Setup, run, signoff_environment, vco_deck
 
 NS = 1e-9
 
@@ -52,13 +52,10 @@ def triode(setup):
 
 
 def main():
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ.get("SIGNOFF_DIR", ".")
-    except (KeyError, ValueError) as error:
-        print(f"core_ac: missing or bad environment: {error}", file=sys.stderr)
+    environment = signoff_environment("core_ac")
+    if environment is None:
         return 2
+    vdd, header, netlist, workdir = environment
     try:
         setup = Setup(os.getcwd(), workdir, header, netlist, vdd)
         with_cg, without_cg = admittance(setup, True), admittance(setup, False)

@@ -11,13 +11,12 @@ import concurrent.futures
 import json
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 from vco24 import circuit, measure, noise
-from vco24.bench import Setup, pwl, run, vco_deck
+from vco24.bench import Setup, pwl, run, signoff_environment, vco_deck
 
 NS = 1e-9
 OFFSET = 1e6
@@ -287,13 +286,10 @@ def alpha(setup, core_name, core_text, tag):
 
 
 def main():
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ.get("SIGNOFF_DIR", ".")
-    except (KeyError, ValueError) as error:
-        print(f"divider: missing or bad environment: {error}", file=sys.stderr)
+    environment = signoff_environment("divider")
+    if environment is None:
         return 2
+    vdd, header, netlist, workdir = environment
     try:
         setup = Setup(os.getcwd(), workdir, header, netlist, vdd)
         cores = (("with", True), ("without", False))
@@ -315,8 +311,6 @@ def main():
     print(f"alpha_with = {with_['alpha']:.6g}")
     print(f"alpha_without = {without['alpha']:.6g}")
     print(f"tail_ma_with = {with_['tail_ma']:.6g}")
-    print(f"alpha_with = {with_['alpha']:.6g}")
-    print(f"alpha_without = {without['alpha']:.6g}")
     print(f"tail_ma_without = {without['tail_ma']:.6g}")
     print(f"ripple_with_pct = {with_['ripple_pct']:.6g}")
     print(f"ripple_without_pct = {without['ripple_pct']:.6g}")

@@ -67,11 +67,10 @@ def startup_figures(table, enable, span=100 * NS, floor=0.8):
     return figures
 
 
-def push_figures(table, low, high, start=30 * NS, cycles=20):
-    """Pushing from two copies of the VCO in one run, one on each supply."""
-    time = table["time"]
-    f_low, _ = measure.frequency(time, differential(table, "tp_low", "tn_low"), start, cycles)
-    f_high, _ = measure.frequency(time, differential(table, "tp_high", "tn_high"), start, cycles)
+def push_figures(low_table, high_table, low, high, start=30 * NS, cycles=20):
+    """Pushing from two runs of the same VCO, one on each supply."""
+    f_low, _ = measure.frequency(low_table["time"], differential(low_table), start, cycles)
+    f_high, _ = measure.frequency(high_table["time"], differential(high_table), start, cycles)
     return {
         "f_low_supply_ghz": f_low / 1e9,
         "f_high_supply_ghz": f_high / 1e9,
@@ -105,8 +104,8 @@ def main(argv=None):
             if "t90_ns" not in figures:
                 print(f"startup: final swing {figures['swing_vpp']:.3g} Vpp is below 0.8 Vpp, so t90 is not measured")
         else:
-            table = measure.read_table(path, ["tp_low", "tn_low", "tp_high", "tn_high"])
-            figures = push_figures(table, 1.14, 1.26)
+            tables = [measure.read_table(os.path.join(args.dir, f"push_{side}.txt"), ["tp", "tn"]) for side in ("low", "high")]
+            figures = push_figures(*tables, 1.14, 1.26)
     except (OSError, measure.MeasureError) as error:
         print(f"{args.bench}: measurement failed: {error}", file=sys.stderr)
         return 1

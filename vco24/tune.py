@@ -6,6 +6,7 @@ import subprocess
 import sys
 
 from vco24 import circuit, measure
+from vco24.bench import signoff_environment
 
 NS = 1e-9
 CODES = range(8)
@@ -105,13 +106,10 @@ def run_code(code, vdd, header, netlist, root, workdir):
 
 
 def main():
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ.get("SIGNOFF_DIR", ".")
-    except (KeyError, ValueError) as error:
-        print(f"tune: missing or bad environment: {error}", file=sys.stderr)
+    environment = signoff_environment("tune")
+    if environment is None:
         return 2
+    vdd, header, netlist, workdir = environment
     root = os.getcwd()
     workers = int(os.environ.get("TUNE_WORKERS", "2"))
     try:

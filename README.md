@@ -17,54 +17,64 @@ subcircuit on the kit's devices, and the whole circuit is simulated as transisto
                        +-- buffer ---+--> op, on (50 fF each)
 ```
 
-| Block | File | Ports |
-|---|---|---|
-| vco_core | ip/vco_core.spice | ts tp tn vbp vss |
-| vco_tail | ip/vco_tail.spice | vdd iref en ts vbp vss |
-| vco_varactor | ip/vco_varactor.spice | tp tn vtune vss |
-| vco_bank | ip/vco_bank.spice | tp tn b0 b1 b2 vdd vss |
-| vco_buffer | ip/vco_buffer.spice | vdd ip in op on vss |
-| vco_coil (lumped, 2 nH, Q 12) | ip/vco_coil.spice | tp tn |
-| vco (top, with wire loads) | ip/vco.spice | vdd vss iref en vtune b0 b1 b2 op on |
+| Block | File | Ports | Drawn |
+|---|---|---|---|
+| vco_core | ip/vco_core.spice | ts tp tn vbp vss | layout/vco_core.py |
+| vco_tail | ip/vco_tail.spice | vdd iref en ts vbp vss | schematic |
+| vco_varactor | ip/vco_varactor.spice | tp tn vtune vss | layout/vco_varactor.py |
+| vco_bank | ip/vco_bank.spice | tp tn b0 b1 b2 vdd vss | layout/vco_bank.py |
+| vco_buffer | ip/vco_buffer.spice | vdd ip in op on vss | schematic |
+| vco_coil (lumped, 2 nH, Q 12) | ip/vco_coil.spice | tp tn | lumped model |
+| vco (top, with wire loads for the undrawn wiring) | ip/vco.spice | vdd vss iref en vtune b0 b1 b2 op on | |
 
 en high enables the VCO. Code b2:b0 = 0 gives the highest band, and a higher vtune gives a
 higher frequency. iref takes a 100 uA reference current sunk to ground.
 
 ## Results
 
-All figures come from run R1, `signoff run signoff/vco.toml` on this tree (2026-12-25), on the
-schematic with estimated wire loads. The rows hold at the four corners of the specification
-(tt, ss_hot, ss_cold, ff_cold) and at two crossings found on the way: fast MOS at -40 C and
-1.32 V with wcs passives (ff_cold_wcs), and slow MOS at -40 C and 1.08 V with bcs passives
-(ss_cold_bcs). No block is drawn yet, so rows that the specification
-holds on extracted transistors are met on the schematic only and stay open in
-`signoff/pending`. The phase-noise model is not built, so no phase-noise figure exists yet.
+All figures come from run R2, `signoff run` on the four configurations of `signoff/` on this
+tree (2026-12-25). In the models configuration `signoff/vco.toml` the core, the varactor and the
+bank are drawn and extracted (capacitance only), and the tail, the buffer and the coil stay
+schematic. signoff prints such a mixed netlist as "schematic", so the Source column below says
+which leaves were extracted. The rows hold at the four corners of the specification (tt,
+ss_hot, ss_cold, ff_cold) and at two crossings found on the way: fast MOS at -40 C and 1.32 V
+with wcs passives (ff_cold_wcs), and slow MOS at -40 C and 1.08 V with bcs passives
+(ss_cold_bcs). The phase-noise model is not built, so phase_noise and model_frequency stay open
+in `signoff/pending`.
 
 | Figure | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| Lowest frequency, code 7, vtune 0.2 V | at most 2.40 GHz | 2.389 GHz | ss_cold_bcs | schematic |
-| Highest frequency, code 0, vtune vdd - 0.2 V | at least 2.48 GHz | 2.516 GHz | ss_hot | schematic |
-| Least overlap of adjacent codes | at least 0 MHz | 13.8 MHz | ss_hot | schematic |
-| Supply pushing, 1.14 to 1.26 V | at most 40 MHz/V | 9.2 MHz/V | ff_cold | schematic |
-| Start-up t90 from enable | at most 50 ns | 30.8 ns | ss_hot | schematic |
-| Start-up swing, last 100 ns | at least 0.8 Vpp | 0.94 Vpp | ss_hot | schematic |
-| Envelope ripple, last 100 ns | at most 5 % | 0.20 % | ss_hot | schematic |
-| Core differential swing | at least 0.8 Vpp | 0.96 Vpp | ss_hot | schematic |
-| Power with buffer and reference | at most 8.5 mW | 3.54 mW | tt | schematic |
-| Frequency at code 4, vtune 0.6 V, 8 mismatch samples | 2.40 to 2.48 GHz | 2.416 to 2.418 GHz | tt | schematic |
-| Buffer output swing, each side | at least 90 % of vdd | 96.9 % | ss_hot | schematic |
-| NMOS Vdsat - Vds at its crossing (project row) | at least 0 mV | -376 mV, missed | ss_cold_bcs | schematic |
-| Drain-pair conductance, 1 MHz to 1 GHz (project row) | at least 0 mS | 1.31 mS | ss_cold | schematic |
-| The same with the divider removed (project row) | at least 0 mS | 0.62 mS | ff_cold_wcs | schematic |
+| Lowest frequency, code 7, vtune 0.2 V | at most 2.40 GHz | 2.383 GHz | ss_cold_bcs | core, varactor, bank extracted |
+| Highest frequency, code 0, vtune vdd - 0.2 V | at least 2.48 GHz | 2.500 GHz | ss_hot | core, varactor, bank extracted |
+| Least overlap of adjacent codes | at least 0 MHz | 16.8 MHz | ss_hot | core, varactor, bank extracted |
+| Supply pushing, 1.14 to 1.26 V | at most 40 MHz/V | 12.1 MHz/V | ff_cold | core, varactor, bank extracted |
+| Start-up t90 from enable | at most 50 ns | 38.2 ns | ss_hot | core, varactor, bank extracted |
+| Start-up swing, last 100 ns | at least 0.8 Vpp | 1.30 Vpp | ss_hot | core, varactor, bank extracted |
+| Envelope ripple, last 100 ns | at most 5 % | 0.08 % | ss_hot | core, varactor, bank extracted |
+| Core differential swing | at least 0.8 Vpp | 1.30 Vpp | ss_hot | core, varactor, bank extracted |
+| Power with buffer and reference | at most 8.5 mW | 4.23 mW | tt | core, varactor, bank extracted |
+| Frequency at code 4, vtune 0.6 V, 8 mismatch samples | 2.40 to 2.48 GHz | 2.4077 to 2.4087 GHz | tt | core, varactor, bank extracted |
+| Buffer output swing, each side | at least 90 % of vdd | 103.3 % | ff_cold_wcs | core, varactor, bank extracted |
+| Divider benefit at tt (core without Cg less core with it) | at least 2 dB | 3.38 dB (-111.1 against -114.5 dBc/Hz) | tt | model on the schematic core, varactor and bank extracted |
+| NMOS Vdsat - Vds at its crossing (project row) | at least 0 mV | -382 mV, missed | ss_cold | schematic core |
+| Drain-pair conductance, 1 MHz to 1 GHz (project row) | at least 0 mS | 2.20 mS | ff_cold_wcs | schematic core |
+| The same with the divider removed (project row) | at least 0 mS | 1.83 mS | ff_cold_wcs | schematic core |
+| Core swing at ss_hot, only the core extracted (vco_core.toml) | at least 0.8 Vpp | 1.34 Vpp | ss_hot | core extracted |
+| Least overlap at ss_hot, only the varactor extracted (vco_varactor.toml) | at least 0 MHz | 15.6 MHz | ss_hot | varactor extracted |
+| Highest frequency at ss_hot, only the bank extracted (vco_bank.toml) | at least 2.48 GHz | 2.553 GHz | ss_hot | bank extracted |
 | Phase noise at 1 MHz, worst corner | at most -112 dBc/Hz | not built | | model |
 | Phase noise at 1 MHz, tt (stretch) | at most -118 dBc/Hz | not built | | model |
-| Divider benefit at tt | at least 2 dB | not built | | model |
 | Model frequency error | at most 0.5 % | not built | | model |
 
-At tt the core takes 2.01 mA, ts sits at 0.78 V, vbp at 0.15 V and the tank common mode at
-0.56 V at the operating point, and alpha is 0.555 (core_ac bench of R1). The documents in `doc/` go further: the VCO24 design note explains the
-sizes, the Design review table covers each finding of the review of the plan, and Design
-failures keeps each failure met on the way with its cause and fix.
+The three analog configurations passed DRC with zero errors and matched LVS in R2, and the two
+planted faults of the models configuration and the layout fault of the core were caught. At tt
+the core takes 2.50 mA, ts sits at 0.80 V, vbp at 0.15 V and the tank common mode at 0.58 V at
+the operating point, and alpha is 0.817 with Cg and 0.903 without (core_ac bench of R2). Most of
+the divider's benefit comes from the core's lower frequency sensitivity to the tail's bias noise,
+not from its own devices, which the design note explains. The documents in `doc/` go further:
+the VCO24 design note explains the sizes, the layout and the divider bench, the Design review
+table covers each finding of the reviews, and Design failures keeps each failure met on the way
+with its cause and fix.
 
 ## Sign-off
 
@@ -74,23 +84,41 @@ line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fail
 the specification's two layout rules (LU.b and the wide-metal spacing), so no script of this
 project measures them again.
 
-`signoff/vco.toml` holds the benches, the cells, a planted fault and the project's own rows, and
-includes `signoff/vco.limits.toml`, the project's copy of the locked limits. The benches are
-plain ngspice decks in `benches/` (osc, push, startup, core_ac) and one command bench
-(`python3 -m vco24.tune`). The measurements in `vco24/` are tested by pytest in `tests/`.
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/vco.toml | models | every row at six corners on the whole VCO with all drawn leaves extracted, the enable and divider slip faults, and the project's rows |
+| signoff/vco_core.toml | analog | DRC, LVS and extraction of the core, the swing at ss_hot with only the core extracted, and the layout fault |
+| signoff/vco_varactor.toml | analog | the same for the varactor, with the overlap of adjacent codes at ss_hot |
+| signoff/vco_bank.toml | analog | the same for the bank, with the top of the band at ss_hot |
+
+Each includes its copy of the locked limits (`signoff/*.limits.toml`). The benches are plain
+ngspice decks in `benches/` (osc, push, startup) and command benches in `vco24/`: tune, core_ac
+(alpha, drain-pair admittance and NMOS regions of the schematic core) and divider (the noise half
+of the model, with and without Cg). The measurements and the noise arithmetic in `vco24/` are
+tested by pytest in `tests/`. The extracted netlists that the configurations name come from
+`make layout extract`: Magic's extraction of the core and the bank through `signoff extract`
+(`design/extract.toml`) with their parallel fingers merged by `layout/merge_fingers.py`, and the
+varactor's own netlist from `layout/vco_varactor_extract.py`, since Magic can't extract the
+svaricap.
 
 ## Use
 
-Needed: ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, make, Python 3
-with NumPy and pytest (`requirements.txt`).
+Needed: ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, `signoff`,
+make, Python 3 with NumPy and pytest (`requirements.txt`).
 
 | Command | What it does |
 |---|---|
 | `make sim` | the osc bench at tt: frequency, swing, power and output swing |
-| `make test` | pytest, then `signoff run signoff/vco.toml` whole, then prints `signoff/pending` |
+| `make layout` | the GDS of the three drawn leaves in build/gds, and the varactor's extracted netlist |
+| `make extract` | the core's and the bank's extracted netlists with their fingers merged |
+| `make test` | pytest, layout, extract, then `signoff run` on every configuration whole, then prints `signoff/pending` |
+| `make plots` | the PNG views of the drawn cells in `doc/` |
 | `make crossings` | the crossing corners of `design/crossings.toml`, run once outside CI |
+| `make mismatch` | 30 fixed-seed samples of osc, startup, push and core_ac at tt and 10 of tune at ss_hot (`design/mismatch.toml`), outside CI |
+| `make divider-checks` | the divider bench with kicks of half size and of the other sign, and with 32 phases on a 1 ps step, against the base run, outside CI |
 
-`.ci/run` installs what it uses and calls `make test`. It fails on SIGNOFF FAIL or ERROR.
+`.ci/run` installs what it uses and calls `make test`. It fails unless every configuration ends
+in SIGNOFF PASS or SIGNOFF OPEN.
 
 ## Run times
 
