@@ -134,8 +134,8 @@ that CI runs.
      - -114.42
      - -111.11
      - 3.31
-     - 3.2 to 3.5
-     - 2.5 to 3.3
+     - 1.0 to 3.5
+     - 1.1 to 3.3
    * - kicks of -1 %
      - -114.33
      - -111.11
