@@ -2,8 +2,10 @@ VCO24 design note
 =================
 
 This note explains VCO24 as built, at the typical corner first and then over corners. Figures
-name their run. R2 is ``signoff run`` on every configuration of the README, and ``core_ac tt``
-means ``signoff sim signoff/vco.toml core_ac --corner tt`` on the same tree. In R2 the core, the
+name their run. R2 is the README's run, ``.ci/run`` on a clean clone, which runs ``signoff run``
+on every configuration, and ``core_ac tt`` means ``signoff sim signoff/vco.toml core_ac --corner
+tt`` on the same circuits. The records of crossings, mismatch and divider checks were made once,
+outside CI, on the circuits of R2. In R2 the core, the
 varactor and the bank are drawn and extracted, while the tail, the buffer and the coil stay
 schematic. The core_ac and divider benches build the core's schematic themselves, so their
 figures are schematic whatever is drawn.
@@ -20,7 +22,7 @@ the tank of the 2 nH coil, the varactor, the bank and the buffer.
 The divider feeds each PMOS gate from the opposite drain through Cb (1.35 pF) and bridges the
 two gates with Cg (two 38 fF MIMs with their plates crossed). It lowers the PMOS pair's share of
 the loop gain by alpha, the .ac ratio v(gp)/v(dn) at 2.44 GHz. The topology is that of the first
-cut. Only the sizes and the tail current changed, chosen by the divider bench.
+cut. Only the sizes and the tail current changed, chosen with the divider bench.
 
 Operating point at tt (core_ac tt, schematic core)
 
@@ -64,7 +66,9 @@ measures the frequency, the capacitance of each kicked node, the recovery of the
 a kick on tp, and the frequency's sensitivity to a 10 mV step of vbp and a 20 uA step of tail
 current. A kicked transient and a reference transient with the same breakpoints and a pinned
 2 ps step then give dphi/dq on dp, gp, tp and ts at 16 phases, each kick 1 % of the node's
-charge swing and spaced by the recovery plus four cycles. The other side's nodes are taken half
+charge swing and spaced by the recovery plus four cycles. The ts kicks, about a thirtieth of the
+others in charge, come first in a stretch of their own, and dp, gp and tp follow in turn.
+The MOS noise flows from drain to source and the resistor noise from end to end. The other side's nodes are taken half
 a period away. The reference's node voltages at the 16 dp kicks freeze every MOS and rppd of the
 core for .noise, whose density at the carrier is taken as white and whose excess at 1 MHz as
 flicker. The coil's noise comes from .noise at the carrier. The tail block's current noise at
@@ -72,8 +76,8 @@ twice the carrier enters through the AC part of dphi/dq at ts, and its noise at 
 with that of vbp through the measured sensitivities ("bias" below). Each source then follows
 Hajimiri and Lee with 2 dw^2, in vco24/noise.py.
 
-In R2 the core with the divider gives -114.5 dBc/Hz at 1 MHz and the core without it
--111.1 dBc/Hz, so pn_gain_db is 3.38 dB. The share of each source, in dB of the total:
+In R2 the core with the divider gives -116.3 dBc/Hz at 1 MHz and the core without it
+-111.9 dBc/Hz, so pn_gain_db is 4.34 dB. The share of each source, in dB of the total:
 
 .. list-table::
    :header-rows: 1
@@ -81,39 +85,43 @@ In R2 the core with the divider gives -114.5 dBc/Hz at 1 MHz and the core withou
    * - Source
      - With Cg
      - Without Cg
-   * - Each NMOS
-     - -10.7
-     - -13.9
-   * - Each PMOS
-     - -8.4
-     - -10.9
-   * - Coil
-     - -15.7
-     - -19.2
-   * - Tail at twice the carrier
-     - -18.5
-     - -21.7
    * - Tail block and vbp at 1 MHz (bias)
-     - -3.0
-     - -1.3
+     - -1.2
+     - -0.5
+   * - Coil
+     - -13.8
+     - -18.2
+   * - Each PMOS
+     - -12.0
+     - -15.3
+   * - Each NMOS
+     - -14.8
+     - -18.7
+   * - Tail at twice the carrier
+     - -28.5
+     - -31.9
    * - Rdc, gate resistors (each)
-     - below -28
-     - below -32
+     - below -26
+     - below -31
 
-Note that most of the benefit comes from the bias term. The core without Cg moves by
+Note that nearly all of the benefit comes from the bias term. The core without Cg moves by
 -6.0 MHz/mA of tail current against -3.0 MHz/mA with Cg, and the tail block's noise at 1 MHz,
-which its 70 MHz gate filter does not reduce, is three quarters of the plain core's phase noise.
-The core's own devices gain less than 1 dB from the divider (white noise of each PMOS
--123.6 against -122.7 dBc/Hz, of each NMOS -125.4 against -125.1 dBc/Hz), while the bias term is
--117.5 against -112.4 dBc/Hz. A quieter tail would therefore leave a gain well below 3.4 dB. The attempts
-that led here are in Design failures ("Divider cost phase noise").
+which its gate filter passes, dominates both cores (-117.5 against -112.4 dBc/Hz). The core's own
+devices gain less than 1 dB from the divider (PMOS -128.7 against -128.3 dBc/Hz each, NMOS
+-132.0 against -131.5 dBc/Hz each, white parts). A quieter tail would therefore leave a gain
+well below 4 dB. The mean dphi/dq at ts agrees with the tail-current sensitivity that the pilot
+measures (-2.5e10 against -1.9e10 rad/C with Cg, -4.3e10 against -3.8e10 rad/C without), which
+checks the ts kicks. The attempts that led here, and two flaws of the bench found on the way,
+are in Design failures ("Divider cost phase noise", "MOS noise weighted at the gate").
 
 ``make divider-checks`` runs the same bench with kicks of 0.5 %, of the other sign, and with 32
 phases on a 1 ps step, against the base run. Its record is in the table below.
 
-The run was made once on the tree of R2 (2026-12-25). The divider's gain moves by at most
-0.16 dB, and dphi/dq of each node by at most 7.3 % rms, which holds the 16-phase, 2 ps bench
-that CI runs.
+The run was made once on the circuits of R2 (2026-12-25), before both fixes of the bench, so
+its dBc/Hz and gain columns are those of the flawed bench and are kept only as a record. The
+dphi/dq columns of dp, gp and tp do not depend on the fixes. They move by at most 7.3 % rms,
+which holds the 16-phase, 2 ps bench against kick size, sign, phase count and step. The ts
+column of that run carried the drift of the tp kicks in all five runs alike.
 
 .. list-table::
    :header-rows: 1
@@ -164,8 +172,8 @@ through 78 kOhm bent rppd resistors, so the off switch's overlap capacitance doe
 vdd. The varactor is three svaricaps of 6.8 um by 0.8 um with 10 fingers. The tune bench starts
 each code at vtune 0.2 V and steps to vdd - 0.2 V, one run per code.
 
-The trim pair was resized once the core, the varactor and the bank were drawn (R2 of the first
-review). With all three extracted the band reaches 2.383 GHz at ss_cold_bcs and 2.500 GHz at
+The trim pair was resized once the core, the varactor and the bank were drawn (finding R2 of
+the review of the first cut). With all three extracted the band reaches 2.383 GHz at ss_cold_bcs and 2.500 GHz at
 ss_hot, which leaves 17 MHz and 20 MHz to the limits, and the least overlap of adjacent codes is
 16.8 MHz at ss_hot (R2). At tt the band is 2.287 to 2.591 GHz and the varactor spans 2.2 bank
 steps.
@@ -233,7 +241,7 @@ Two crossings that the ranges allow are corners of the sign-off configuration, b
 failed or came close there during design: ff_cold_wcs (fast MOS, -40 C, 1.32 V, wcs passives)
 and ss_cold_bcs (slow MOS, -40 C, 1.08 V, bcs passives). ``make crossings`` runs core_ac,
 startup, osc, push and tune once, outside CI, at four more. The table holds that run, on the
-tree of R2 with all three leaves extracted.
+circuits of R2 with all three leaves extracted.
 
 Every row that holds at the corners of the specification held there too, and only the triode row
 was missed.
@@ -287,7 +295,7 @@ Mismatch
 ``make mismatch`` runs design/mismatch.toml, which repeats the rows of the specification with 30
 fixed-seed samples of the osc, startup, push and core_ac benches at tt and 10 of tune at ss_hot.
 
-The table holds that run (2026-12-25, on the tree of R2, with the core, varactor and bank
+The table holds that run (2026-12-25, on the circuits of R2, with the core, varactor and bank
 extracted). Every sample met every row. The pushing samples come from a second run of the push
 bench after it was changed to one copy of the VCO (Design failures, "Pushing read from two
 mismatch samples"). The run ends in an error because its core_ac bench also carries the
@@ -374,7 +382,8 @@ These budgets of the plan are missed. None is a row of the specification.
 - ts reaches 0.894 V at ss_cold against at most 0.88 V, which leaves the tail 0.19 V, because
   the 2.5 mA tail needs more PMOS Vsg (core_ac of R2).
 - vbp is 0.13 to 0.17 V against 0.2 to 0.35 V. A higher vbp raises ts further at ss_cold.
-- The tail's gate filter corner is about 70 MHz, so the reference's noise at 1 MHz reaches the
-  tail current unfiltered. It is the largest term of the divider bench.
+- The tail's gate filter corner was about 70 MHz in the first cut and is lower only by the
+  larger tail device now, so the reference's noise at 1 MHz reaches the tail current
+  unfiltered. It is the largest term of the divider bench.
 - The buffer's input capacitance moves by 8 fF/V of vdd (differential), about 4.6 MHz/V against
   a 4 MHz/V share, from the first cut's buffer bench. The pushing row is met with margin.

@@ -120,10 +120,10 @@ Findings of the second reading
      - The worst case of the slow mode, fast MOS cold with high rppd, is not among the corners.
      - serious
      - Held for the first Rdc of 1 kOhm (negative conductance already at ff_cold). Rdc was
-       resized to about 165 Ohm.
+       resized to about 165 Ohm, and to 94 Ohm for the plain reference core (V4).
      - The corner ff_cold_wcs (ff MOS, -40 C, 1.32 V, wcs passives) of the sign-off
-       configuration, so every row runs there in CI. In R1 the least drain-pair conductance there
-       is +1.34 mS with Cg and +0.62 mS without, the worst without Cg. The other crossings
+       configuration, so every row runs there in CI. In R2 the least drain-pair conductance there
+       is +2.20 mS with Cg and +1.83 mS without, the worst of all corners. The other crossings
        run once outside CI (``make crossings``), where slow MOS cold with bcs passives missed the
        band's low edge and became a corner too (Design failures, "Band low edge missed at a
        crossing").
@@ -134,8 +134,8 @@ Findings of the second reading
      - The divider bench refers the whole tail block (reference diode, vbp mirror and resistor,
        tail device) to tail current and vbp by .noise at 1 MHz and multiplies it by the
        frequency sensitivity measured in its pilot run.
-     - The divider bench's bias term at tt (R2: -117.5 dBc/Hz with Cg, -112.4 dBc/Hz without,
-       the largest term of both cores). Every corner comes with the model (pending: model).
+     - The divider bench's bias term at tt (R2: -117.5 dBc/Hz with Cg, -112.4 dBc/Hz without).
+       Every corner comes with the model (pending: model).
 
 Findings of the review of the first cut
 ---------------------------------------
@@ -158,10 +158,13 @@ no further review was held.
      - A kick estimate put the divider at a loss at tt (-122.8 against -123.1 dBc/Hz) and at
        ss_hot.
      - serious
-     - The divider bench was built first and chose the core: Cb 1.35 pF, alpha 0.82 against
-       0.90 without Cg, and a 2.5 mA tail (Design failures, "Divider cost phase noise").
+     - The divider bench was built first and the core resized with it: Cb 1.35 pF, alpha 0.82
+       against 0.90 without Cg, a 2.5 mA tail. Two flaws of the bench found later (MOS noise
+       weighted at the gate, ts kicks swamped by the drift of the tp kicks) were mended, and
+       the chosen core then gives 4.34 dB, mostly through the tail's bias noise (Design
+       failures, "MOS noise weighted at the gate").
      - Row divider_benefit at tt in CI (divider bench), and the divider slip fault
-       (tests/faults/divider_slip.patch) aimed at it.
+       (tests/faults/divider_slip.patch, Cg returned to ground) aimed at it.
    * - R2
      - Band margins of 11 MHz and 36 MHz leave no room for the drawn wiring.
      - serious
@@ -191,8 +194,8 @@ no further review was held.
        moved from the osc bench to core_ac. The osc, push, startup and tune benches probe only
        tp, tn, dp and dn, which are labelled in the drawn core.
      - signoff/vco.toml running green with the layout keys of the core, varactor and bank in
-       place, and the divider slip fault, whose patch to ip/vco_core.spice reaches the
-       divider bench.
+       place, and the divider slip fault, whose patch to ip/vco_core.spice reaches the divider
+       bench, which builds both cores from that file.
    * - V2
      - The plan's run times put CI near an hour.
      - serious

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met while building VCO24, with its cause and the fix. Runs are named as in the
-README (``signoff sim signoff/vco.toml BENCH --corner CORNER`` unless said otherwise).
+Each failure met while building VCO24, with its cause and the fix. R1 is the first cut's whole
+sign-off run and R2 the README's run. Other runs are ``signoff sim signoff/vco.toml BENCH
+--corner CORNER`` unless said otherwise.
 
 Band 0.7 GHz too high
 ---------------------
@@ -127,6 +128,7 @@ with only the named sizes changed (Cb 30 um, Rdc 94 Ohm, 1.5 kOhm gate resistors
      - With divider (dBc/Hz)
      - Without (dBc/Hz)
      - pn_gain_db
+     - pn_gain_db recomputed
    * - 1
      - 5
      - 0.82 / 0.90
@@ -134,6 +136,7 @@ with only the named sizes changed (Cb 30 um, Rdc 94 Ohm, 1.5 kOhm gate resistors
      - -116.6
      - -114.7
      - +1.90
+     - -3.50
    * - 2
      - 11
      - 0.60 / 0.90
@@ -141,6 +144,7 @@ with only the named sizes changed (Cb 30 um, Rdc 94 Ohm, 1.5 kOhm gate resistors
      - -108.8
      - -114.7
      - -5.85
+     - -15.25
    * - 3
      - 11
      - 0.60 / 0.90
@@ -148,6 +152,7 @@ with only the named sizes changed (Cb 30 um, Rdc 94 Ohm, 1.5 kOhm gate resistors
      - -113.1
      - -108.9
      - +4.16
+     - +5.91
    * - 4
      - 7
      - 0.75 / 0.90
@@ -155,6 +160,7 @@ with only the named sizes changed (Cb 30 um, Rdc 94 Ohm, 1.5 kOhm gate resistors
      - -113.8
      - -114.6
      - -0.77
+     - -4.38
    * - 5
      - 7
      - 0.75 / 0.90
@@ -162,6 +168,7 @@ with only the named sizes changed (Cb 30 um, Rdc 94 Ohm, 1.5 kOhm gate resistors
      - -114.8
      - -112.1
      - +2.70
+     - +0.95
    * - 6
      - 5
      - 0.82 / 0.90
@@ -169,6 +176,7 @@ with only the named sizes changed (Cb 30 um, Rdc 94 Ohm, 1.5 kOhm gate resistors
      - -115.4
      - -112.1
      - +3.28
+     - -2.59
    * - 7
      - 5
      - 0.82 / 0.90
@@ -176,6 +184,7 @@ with only the named sizes changed (Cb 30 um, Rdc 94 Ohm, 1.5 kOhm gate resistors
      - -110.9
      - -108.9
      - +1.98
+     - -3.67
 
 A strong divider loses at 2 mA, because the PMOS pair switches less hard and its flicker noise
 is turned into phase noise. With more current the plain core runs into the supply, its noise
@@ -183,7 +192,28 @@ from the tail's bias network grows (its frequency moves by -6.6 MHz/mA of tail c
 2.9 mA, against +2.3 MHz/mA with the divider), and the divider pays. An attempt with 0.26 um PMOS
 of twice the width was not finished, because its larger gate load left the core without Cg at an
 alpha of 0.71. Attempt 6 was kept: a 2.5 mA tail (192 um, 48 fingers) and alpha 0.82, the best
-phase noise with the divider of the cores that meet divider_benefit.
+phase noise with the divider of the cores that met divider_benefit at the time. The last column
+was recomputed from each attempt's own transients after the first flaw below was mended.
+
+MOS noise weighted at the gate
+------------------------------
+A last read of the divider bench found that it weighted each MOS's channel noise by dphi/dq at
+its drain less that at its gate, where the current flows from drain to source. The attempts
+above and the first R2 figure (3.38 dB) were made with it. The two nets of each source now come
+from noise_ends in vco24/circuit.py, with a test. Weighted drain to source, the same transients
+of R2 gave -101.9 dBc/Hz with the divider and -103.2 dBc/Hz without (-1.3 dB), and the last
+column of the attempts' table was recomputed the same way from each attempt's own transients.
+
+Those figures were dominated by PMOS flicker noise weighted by dphi/dq at ts, whose mean
+(-7.3e11 rad/C with Cg) was 39 times the tail-current sensitivity that the pilot measures
+(-1.9e10 rad/C). The ts kicks carry about a thirtieth of the other kicks' charge and followed the
+tp kicks in each round. A scratch run of the same kicked deck with only the ts kicks left in gave
+a mean of -1.05e10 rad/C, so the drift that each tp kick left behind had swamped the ts kick
+after it. The bench now kicks ts first, in a stretch of its own, and then dp, gp and tp in turn.
+With both fixes the chosen core gives -116.3 dBc/Hz with the divider and -111.9 dBc/Hz without,
+4.34 dB, and the ts mean agrees with the pilot (-2.5e10 rad/C with Cg, R2). The attempts were
+not run again with the new kick order, so their last column still carries the ts drift and only
+the chosen core has a final figure.
 
 Slow amplitude recovery with the large Cb
 -----------------------------------------

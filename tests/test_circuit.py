@@ -56,6 +56,14 @@ def test_noisy_devices_are_the_mos_and_resistors():
     assert sorted(names) == ["xmn1", "xmn2", "xmp1", "xmp2", "xrb1", "xrb2", "xrdc1", "xrdc2"]
 
 
+def test_noise_flows_drain_to_source_and_end_to_end():
+    devices = {name: (nodes, cell) for name, nodes, cell, _ in circuit.noisy_devices(CORE)}
+    assert circuit.noise_ends(*devices["xmn1"]) == ("dp", "vss")
+    assert circuit.noise_ends(*devices["xmp2"]) == ("dn", "ts")
+    assert circuit.noise_ends(*devices["xrdc1"]) == ("dp", "tp")
+    assert circuit.noise_ends(*devices["xrb2"]) == ("gn", "vbp")
+
+
 def test_top_level_moves_the_core_to_its_own_nets():
     lines = circuit.top_level(VCO, "core_sch", "dc 0.01").splitlines()
     core = [line for line in lines if line.startswith("xcore")]

@@ -86,3 +86,11 @@ def test_kick_plan_spaces_the_kicks_by_the_recovery():
     assert np.allclose(np.diff(phases) % 1, 1 / divider.PHASES, atol=2e-3)
     expected = divider.KICK_FRACTION * figures["swing"]["dp"] * figures["capacitance"]["dp"]
     assert all(q == pytest.approx(expected) for _, q in dp)
+
+
+def test_the_small_ts_kicks_come_first_in_a_stretch_of_their_own():
+    plan, _, _ = divider.kick_plan(divider.pilot_figures(pilot_table(), "known"))
+    nodes = [node for node, _, _ in plan]
+    assert nodes[:divider.PHASES] == ["ts"] * divider.PHASES
+    assert "ts" not in nodes[divider.PHASES:]
+    assert nodes[divider.PHASES:divider.PHASES + 3] == ["dp", "gp", "tp"]

@@ -82,6 +82,14 @@ def noisy_devices(core_text):
     return devices
 
 
+def noise_ends(nodes, cell):
+    """The two nets between which a noisy device's current noise flows: drain and source of a
+    MOS (nodes d g s b), the two ends of a resistor (nodes a b substrate)."""
+    if re.fullmatch(r"sg13_(lv|hv)_(nmos|pmos)", cell):
+        return nodes[0], nodes[2]
+    return nodes[0], nodes[1]
+
+
 def top_level(vco_text, core_name, vbp_source="dc 0", ts_net="ts_core", vbp_net="vbp_core"):
     """The body of the vco subcircuit as top-level lines, with the core replaced by core_name.
 

@@ -26,6 +26,8 @@ KICK_FRACTION = float(os.environ.get("DIVIDER_KICK_PCT", "1")) / 100
 KICK_SIGN = float(os.environ.get("DIVIDER_KICK_SIGN", "1"))
 KICK_HALF_WIDTH_PS = 5
 KICKED = ("dp", "gp", "tp", "ts")
+# nodes whose small kicks go first, away from the drift of the larger ones
+SOLO = ("ts",)
 # kicked and frozen nets of the core, as named at the top level of the bench
 TOP_NET = {"ts": "ts_core", "tp": "tp", "tn": "tn", "vbp": "vbp_core", "vss": "0",
            "dp": "xcore.dp", "dn": "xcore.dn", "gp": "xcore.gp", "gn": "xcore.gn"}
@@ -122,15 +124,22 @@ def pilot_figures(table, tag):
 
 
 def kick_plan(pilot_figures):
-    """Kick times and charges: every node in turn, one phase a round, spaced by the recovery."""
+    """Kick times and charges, spaced by the recovery.
+
+    ts takes about a thirtieth of the other nodes' charge, so the phase drift that a kick on tp
+    leaves behind swamped the kick on ts that followed it (a run with ts kicks alone gave a mean
+    dphi/dq 70 times smaller). The ts kicks therefore come first, in a stretch of their own,
+    and the other nodes follow in turn, one phase a round.
+    """
     period = 1 / pilot_figures["f0"]
     spacing = math.ceil(pilot_figures["recovery"] / period + WINDOW_CYCLES + 1) * period
     edges = pilot_figures["crossing"]
     anchor = edges[edges < PILOT["tp"] * NS][-1]
+    others = [node for node in KICKED if node not in SOLO]
+    order = [(node, j) for node in SOLO for j in range(PHASES)] + [(node, j) for j in range(PHASES) for node in others]
     plan = []
-    for index in range(PHASES * len(KICKED)):
-        node = KICKED[index % len(KICKED)]
-        phase = 2 * math.pi * (index // len(KICKED)) / PHASES
+    for index, (node, j) in enumerate(order):
+        phase = 2 * math.pi * j / PHASES
         cycles = math.ceil((SETTLE_NS * NS + index * spacing - anchor) / period)
         charge = KICK_SIGN * KICK_FRACTION * pilot_figures["swing"][node] * pilot_figures["capacitance"][node]
         plan.append((node, anchor + cycles * period + phase / (2 * math.pi) * period, charge))
@@ -249,11 +258,12 @@ def core_noise(setup, divider, pilot_figures):
         return noise.periodic_interp(isf[own][0], isf[own][1], at - shift)
 
     parts = {}
-    for name, nodes, _, _ in devices:
+    for name, nodes, cell, _ in devices:
         white = np.array([values[f"o{j}_{name}_1"] ** 2 for j in range(len(at))])
         total = np.array([values[f"o{j}_{name}_0"] ** 2 for j in range(len(at))])
         flicker = np.clip(total - white, 0, None)
-        weight = sensitivity(nodes[0]) - sensitivity(nodes[1])
+        first, second = circuit.noise_ends(nodes, cell)
+        weight = sensitivity(first) - sensitivity(second)
         parts[name] = noise.source_terms(at, weight, white, flicker)
     coil = sensitivity("tp") - sensitivity("tn")
     parts["coil"] = noise.source_terms(at, coil, np.full_like(at, values["ocoil_0"] ** 2), np.zeros_like(at))

@@ -32,15 +32,15 @@ higher frequency. iref takes a 100 uA reference current sunk to ground.
 
 ## Results
 
-All figures come from run R2, `signoff run` on the four configurations of `signoff/` on this
-tree (2026-12-25). In the models configuration `signoff/vco.toml` the core, the varactor and the
+All figures come from run R2, `.ci/run` on a clean clone of this tree (2026-12-25), which runs
+`signoff run` on the four configurations of `signoff/`. In the models configuration `signoff/vco.toml` the core, the varactor and the
 bank are drawn and extracted (capacitance only), and the tail, the buffer and the coil stay
 schematic. signoff prints such a mixed netlist as "schematic", so the Source column below says
 which leaves were extracted. The rows hold at the four corners of the specification (tt,
 ss_hot, ss_cold, ff_cold) and at two crossings found on the way: fast MOS at -40 C and 1.32 V
 with wcs passives (ff_cold_wcs), and slow MOS at -40 C and 1.08 V with bcs passives
 (ss_cold_bcs). The phase-noise model is not built, so phase_noise and model_frequency stay open
-in `signoff/pending`.
+in `signoff/pending`, and so does the NMOS triode row, which is missed.
 
 | Figure | Limit | Worst | At | Source |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ in `signoff/pending`.
 | Power with buffer and reference | at most 8.5 mW | 4.23 mW | tt | core, varactor, bank extracted |
 | Frequency at code 4, vtune 0.6 V, 8 mismatch samples | 2.40 to 2.48 GHz | 2.4077 to 2.4087 GHz | tt | core, varactor, bank extracted |
 | Buffer output swing, each side | at least 90 % of vdd | 103.3 % | ff_cold_wcs | core, varactor, bank extracted |
-| Divider benefit at tt (core without Cg less core with it) | at least 2 dB | 3.38 dB (-111.1 against -114.5 dBc/Hz) | tt | model on the schematic core, varactor and bank extracted |
+| Divider benefit at tt (core without Cg less core with it) | at least 2 dB | 4.34 dB (-111.9 against -116.3 dBc/Hz) | tt | model on the schematic core, varactor and bank extracted |
 | NMOS Vdsat - Vds at its crossing (project row) | at least 0 mV | -382 mV, missed | ss_cold | schematic core |
 | Drain-pair conductance, 1 MHz to 1 GHz (project row) | at least 0 mS | 2.20 mS | ff_cold_wcs | schematic core |
 | The same with the divider removed (project row) | at least 0 mS | 1.83 mS | ff_cold_wcs | schematic core |
@@ -122,17 +122,29 @@ in SIGNOFF PASS or SIGNOFF OPEN.
 
 ## Run times
 
-CPU time at one corner, measured with `signoff sim signoff/vco.toml BENCH --corner tt
---samples 0` on this machine. The first osc run at tt took 9.3 s of ngspice time for 50 ns.
+`.ci/run` on a clean clone of this tree beside `../shared`, with an empty HOME and CI=true
+(run R2), took 28 min 39 s on 8 cores and 119 CPU minutes (user time of the whole run, from
+`/usr/bin/time`), and ended in SIGNOFF OPEN for `signoff/vco.toml` and SIGNOFF PASS for the
+three analog configurations. The table splits that run by bench. Its minutes are the wall time
+of each run folder times the ngspice processes that the run keeps busy (two for tune and
+divider), so they overstate the CPU where the runs shared the cores, and add up to more than
+the measured 119 minutes. On a machine of 2 cores the same 119 CPU minutes take about an hour.
 
-| Bench | CPU time | Budget |
-|---|---|---|
-| osc | 12 s (each of 9 runs at tt, with mismatch) | 60 s |
-| push | 22 s | 60 s |
-| startup | 46 s | 150 s |
-| tune | 270 s, 8 runs of 34 s | 8 runs of 60 s |
-| core_ac | 1 s | |
+| Configuration | Bench | Corners | Samples | Faults | Minutes |
+|---|---|---|---|---|---|
+| signoff/vco.toml | tune | 6 | | | 102 |
+| signoff/vco.toml | divider | tt | | | 22.5 |
+| signoff/vco.toml | divider | tt | | divider slip | 13.7 |
+| signoff/vco.toml | push | 6 | | | 8.6 |
+| signoff/vco.toml | osc | 6 | 8 at tt | | 5.3 |
+| signoff/vco.toml | osc | 6 | | tail enable sense | 1.7 |
+| signoff/vco.toml | startup | 6 | | | 4.8 |
+| signoff/vco.toml | core_ac | 6 | | | 2.6 |
+| signoff/vco_varactor.toml | tune | ss_hot | | | 9.4 |
+| signoff/vco_bank.toml | tune | ss_hot | | | 8.8 |
+| signoff/vco_core.toml | osc | ss_hot | | | 0.3 |
+| all four | DRC, LVS, extraction | | | core cross-coupling cut | under 1 |
 
-The whole `signoff run` (R1), at six corners and with the fault, took 5 min 11 s on 8 cores
-(40 min of CPU). `.ci/run` on a clean clone of this tree, with an empty HOME, took 4 min 46 s
-on 8 cores (35 min of CPU) and ended in SIGNOFF OPEN.
+Single runs at tt made with `signoff sim` during design, while other runs shared the machine,
+took 30 s (osc, `make sim`), 38 s (push) and 26 s (core_ac) of wall time, and the divider bench
+about 4 min of wall time on its two processes.
