@@ -123,25 +123,25 @@ in SIGNOFF PASS or SIGNOFF OPEN.
 ## Run times
 
 `.ci/run` on a clean clone of this tree beside `../shared`, with an empty HOME and CI=true
-(run R2), took 28 min 39 s on 8 cores and 119 CPU minutes (user time of the whole run, from
-`/usr/bin/time`), and ended in SIGNOFF OPEN for `signoff/vco.toml` and SIGNOFF PASS for the
+(run R2, on commit 974d695), took 26 min 40 s on 8 cores and 117 CPU minutes (user time of the
+whole run, from `/usr/bin/time`), and ended in SIGNOFF OPEN for `signoff/vco.toml` and SIGNOFF PASS for the
 three analog configurations. The table splits that run by bench. Its minutes are the wall time
 of each run folder times the ngspice processes that the run keeps busy (two for tune and
 divider), so they overstate the CPU where the runs shared the cores, and add up to more than
-the measured 119 minutes. On a machine of 2 cores the same 119 CPU minutes take about an hour.
+the measured 117 minutes. On a machine of 2 cores the same 117 CPU minutes take about an hour.
 
 | Configuration | Bench | Corners | Samples | Faults | Minutes |
 |---|---|---|---|---|---|
-| signoff/vco.toml | tune | 6 | | | 102 |
-| signoff/vco.toml | divider | tt | | | 22.5 |
-| signoff/vco.toml | divider | tt | | divider slip | 13.7 |
-| signoff/vco.toml | push | 6 | | | 8.6 |
-| signoff/vco.toml | osc | 6 | 8 at tt | | 5.3 |
-| signoff/vco.toml | osc | 6 | | tail enable sense | 1.7 |
-| signoff/vco.toml | startup | 6 | | | 4.8 |
-| signoff/vco.toml | core_ac | 6 | | | 2.6 |
-| signoff/vco_varactor.toml | tune | ss_hot | | | 9.4 |
-| signoff/vco_bank.toml | tune | ss_hot | | | 8.8 |
+| signoff/vco.toml | tune | 6 | | | 104 |
+| signoff/vco.toml | divider | tt | | | 22.7 |
+| signoff/vco.toml | divider | tt | | divider slip | 11.8 |
+| signoff/vco.toml | push | 6 | | | 8.9 |
+| signoff/vco.toml | osc | 6 | 8 at tt | | 5.8 |
+| signoff/vco.toml | osc | 6 | | tail enable sense | 1.6 |
+| signoff/vco.toml | startup | 6 | | | 5.2 |
+| signoff/vco.toml | core_ac | 6 | | | 2.4 |
+| signoff/vco_varactor.toml | tune | ss_hot | | | 8.6 |
+| signoff/vco_bank.toml | tune | ss_hot | | | 7.9 |
 | signoff/vco_core.toml | osc | ss_hot | | | 0.3 |
 | all four | DRC, LVS, extraction | | | core cross-coupling cut | under 1 |
 
