@@ -211,7 +211,8 @@ and the bank through ``signoff extract`` and merges the parallel fingers of each
      - 110.2 by 88.9
      - Each pair one row of 34 fingers, interdigitated ABBA ABBA with a dummy finger at each
        end. Ccpl, Rdc, Cb, Cg and the gate resistors mirrored about the centre line.
-     - Magic, fingers merged. Drains carry about 56 fF each of wiring.
+     - Magic, fingers merged. Drains carry about 56 fF each of wiring (pex of
+       signoff/vco_core.toml, the core's first drawing).
    * - vco_varactor
      - 71.2 by 11.9
      - Three svaricaps in a row, tp along G1 and tn along G2, mirrored about the centre line.
@@ -221,7 +222,8 @@ and the bank through ``signoff extract`` and merges the parallel fingers of each
      - 33.7 by 140.3
      - Seven units stacked, each mirrored about the vertical centre line, with the trim pair
        turned by 180 degrees so both rails see the same load.
-     - Magic, fingers merged. tp and tn carry 33 fF each of wiring.
+     - Magic, fingers merged. tp and tn carry 33 fF each of wiring (pex of
+       signoff/vco_bank.toml, before the last trim).
 
 Most of the varactor's 78 fF of extracted capacitance lies inside the PCell and is already in
 the kit's model, so its extracted netlist reads about 36 fF high between tp and tn. signoff takes

@@ -248,7 +248,8 @@ drawn again with one bent rppd a side and a few wide switch fingers.
 Extracted core fingers
 ----------------------
 Magic extracts each of the 68 fingers of the interdigitated pairs as a device of its own, which
-made the osc bench 2.2 times slower (34 s against 16 s at tt). The core's extracted netlist is
+made the osc bench 2.2 times slower (34 s against 16 s, ``signoff sim signoff/vco.toml osc
+--corner tt`` in the work tree, with the first cut's bank schematic). The core's extracted netlist is
 now Magic's (``signoff extract`` on design/extract.toml) with the fingers on the same nets merged
 into one instance each by layout/merge_fingers.py, whose widths, finger counts and junction
 areas add up. Its wiring capacitors are kept as Magic wrote them. The merged netlist runs 4.8 MHz

@@ -34,7 +34,7 @@ xrdc2 dn tn vss rppd w=3.5u l=1u b=0
 xcb1 dn gp cap_cmim w=30u l=30u
 xcb2 dp gn cap_cmim w=30u l=30u
 * Cg, 2 x 38 fF across the gates, plates crossed for symmetry, alpha 0.82
-* A stronger divider (alpha 0.75 or 0.6) cost phase noise at this current, see Design failures.
+* chosen with the divider bench, see Design failures
 xcg1 gp gn cap_cmim w=5u l=5u
 xcg2 gn gp cap_cmim w=5u l=5u
 

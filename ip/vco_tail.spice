@@ -14,7 +14,7 @@ xcf vg vdd cap_cmim w=6u l=6u
 * enable switch, pulls the tail and vbp mirror gates to vdd while en is low
 xen vg en vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* tail, 24x the reference, 48 fingers of 4u, 2.5 mA where the divider gains most (Design failures)
+* tail, 24x the reference, 48 fingers of 4u, 2.5 mA chosen with the divider bench
 xmt ts vg vdd vdd sg13_lv_pmos w=192u l=0.15u ng=48 as=38p ad=36.48p ps=221u pd=210.2u
 
 * vbp mirror, 1.5x the reference
