@@ -6,7 +6,7 @@ SCRIPTS := $(filter-out %_extract.py layout/merge_fingers.py,$(wildcard layout/*
 MERGED := vco_core vco_bank
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: sim test pytest layout extract plots signoff pending crossings mismatch divider-checks
+.PHONY: sim test pytest layout extract plots signoff pending crossings mismatch divider-checks curves datasheet-plots
 
 # osc bench at tt: frequency, swing, power and output swing
 sim:
@@ -76,3 +76,24 @@ divider-checks:
 	DIVIDER_PHASES=32 DIVIDER_STEP_PS=1 signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/fine
 	$(PYTHON) -m vco24.divider_check $(CHECKS)/base/spec/divider/tt \
 	  $(foreach run,half negative negative_half fine,$(CHECKS)/$(run)/spec/divider/tt)
+
+# Tuning curves outside CI: seven vtune levels of every code at the band's middle and both ends
+# (ss_hot lowest, ff_cold highest), each corner's tune_curve.csv under build/curves/CORNER
+CURVE_CORNERS := tt ss_hot ff_cold
+curves:
+	@for corner in $(CURVE_CORNERS); do \
+	  TUNE_LEVELS=7 signoff sim $(CONFIG) tune --corner $$corner --out build/curves/$$corner || exit 1; \
+	done
+
+# Datasheet PNGs in doc/ outside CI, from make curves and a startup run at tt in build/startup
+# (signoff sim signoff/vco.toml startup --corner tt --out build/startup). The ISF plot needs
+# ISF=<divider run folder> and the phase-noise plot NOISE="<model JSON of each corner>".
+# Needs matplotlib (doc/requirements.txt), so set PYTHON to an environment that has it.
+STARTUP ?= build/startup
+DATASHEET = $(PYTHON) doc/plot_datasheet.py
+datasheet-plots:
+	@test -n "$(RUN)" || { echo "datasheet-plots: name the run, e.g. RUN=R3" >&2; exit 1; }
+	$(DATASHEET) tuning --run $(RUN) --source extracted $(addprefix build/curves/,$(CURVE_CORNERS))
+	$(DATASHEET) startup --run $(RUN) --source extracted $(STARTUP)
+	$(if $(ISF),$(DATASHEET) isf --run $(RUN) --source schematic $(ISF),@echo "datasheet-plots: no ISF folder given, the ISF plot is not drawn")
+	$(if $(NOISE),$(DATASHEET) noise --run $(RUN) --source model $(NOISE),@echo "datasheet-plots: no NOISE files given, the phase-noise plot is not drawn")

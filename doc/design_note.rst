@@ -172,6 +172,13 @@ through 78 kOhm bent rppd resistors, so the off switch's overlap capacitance doe
 vdd. The varactor is three svaricaps of 6.8 um by 0.8 um with 10 fingers. The tune bench starts
 each code at vtune 0.2 V and steps to vdd - 0.2 V, one run per code.
 
+The sign-off runs use those two plateaus. For the datasheet's curves the bench can step vtune
+through more levels, evenly spaced over the same range (``TUNE_LEVELS``, seven in ``make curves``).
+vtune settles through 10 kOhm into the varactor's well with a time constant near 18 ns. A smaller
+step reaches the same residual sooner, so we shorten the settling of each later plateau by 18 ns
+times ln(levels - 1), which gives 58 ns at seven levels against 90 ns at two. Every run writes
+tune_curve.csv with the frequency of each code at each plateau.
+
 The trim pair was resized once the core, the varactor and the bank were drawn (finding R2 of
 the review of the first cut). With all three extracted the band reaches 2.383 GHz at ss_cold_bcs and 2.500 GHz at
 ss_hot, which leaves 17 MHz and 20 MHz to the limits, and the least overlap of adjacent codes is

@@ -157,6 +157,70 @@ def test_plateau_frequencies_of_a_stepped_sine():
     assert tune.plateau_frequencies(table) == pytest.approx(steps, rel=1e-4)
 
 
+def test_two_levels_keep_the_plateaus_of_ci():
+    assert tune.PLATEAUS_NS == ((0, 45), (45, 145))
+    assert tune.vtune_levels(1.2) == (0.2, 1.0)
+
+
+def test_finer_steps_get_less_settling_for_the_same_residual():
+    plateaus = tune.plateaus_ns(7)
+    # 90 ns less 18 ns * ln 6 is 57.75 ns, rounded up, and the 10 ns window
+    assert plateaus[:2] == ((0, 45), (45, 113))
+    assert plateaus[-1] == (385, 453)
+    assert all(stop - start == 68 for start, stop in plateaus[1:])
+    assert [a[1] for a in plateaus[:-1]] == [b[0] for b in plateaus[1:]]
+    with pytest.raises(measure.MeasureError):
+        tune.plateaus_ns(1)
+
+
+def test_seven_levels_are_evenly_spaced():
+    levels = tune.vtune_levels(1.2, 7)
+    assert levels == pytest.approx([0.2, 1 / 3, 0.4 + 1 / 15, 0.6, 0.8 - 1 / 15, 2.6 / 3, 1.0], abs=1e-6)
+    assert tune.vtune_levels(1.08, 7)[-1] == pytest.approx(0.88)
+
+
+def stepped_sine(steps, levels):
+    stop = tune.plateaus_ns(levels)[-1][1] * NS
+    time = np.arange(0, stop, 1e-12)
+    frequency = np.full_like(time, steps[0])
+    for (start, _), value in zip(tune.plateaus_ns(levels)[1:], steps[1:]):
+        frequency[time >= start * NS] = value
+    phase = 2 * math.pi * np.cumsum(frequency) * 1e-12
+    return {"time": time, "tp": np.sin(phase), "tn": -np.sin(phase)}
+
+
+def test_plateau_frequencies_of_seven_steps():
+    steps = [2.40e9, 2.41e9, 2.425e9, 2.44e9, 2.45e9, 2.455e9, 2.46e9]
+    assert tune.plateau_frequencies(stepped_sine(steps, 7), 7) == pytest.approx(steps, rel=1e-4)
+
+
+def test_plateau_frequencies_need_the_whole_sweep():
+    steps = [2.40e9, 2.46e9]
+    with pytest.raises(measure.MeasureError):
+        tune.plateau_frequencies(stepped_sine(steps, 2), 7)
+
+
+def test_level_count_from_the_environment(monkeypatch):
+    monkeypatch.delenv("TUNE_LEVELS", raising=False)
+    assert tune.level_count() == 2
+    monkeypatch.setenv("TUNE_LEVELS", "7")
+    assert tune.level_count() == 7
+    for text in ("seven", "1", "2.5", ""):
+        monkeypatch.setenv("TUNE_LEVELS", text)
+        with pytest.raises(measure.MeasureError):
+            tune.level_count()
+
+
+def test_curve_file_lists_every_plateau(tmp_path):
+    path = tmp_path / "tune_curve.csv"
+    tune.write_curve(path, 1.2, {0: [2.50e9, 2.53e9, 2.56e9], 7: [2.38e9, 2.40e9, 2.42e9]})
+    assert path.read_text().splitlines() == [
+        "code,vtune_v,frequency_ghz",
+        "0,0.2,2.500000", "0,0.6,2.530000", "0,1,2.560000",
+        "7,0.2,2.380000", "7,0.6,2.400000", "7,1,2.420000",
+    ]
+
+
 ROOT = str(pathlib.Path(__file__).parent.parent)
 
 
@@ -169,6 +233,26 @@ def test_tune_deck_sets_the_code_bits(tmp_path):
     assert "tran 2p 145n" in deck
     assert f".include {ROOT}/ip/vco_core.spice" in deck and "ip/vco_bank.spice" not in deck
     assert "altermod xdut.xvar.xv3:dsubw tlevc=1" in deck
+
+
+def test_tune_deck_steps_through_seven_levels(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco_bank tp tn b0 b1 b2 vdd vss\n.ends\n")
+    deck = tune.deck(0, 1.2, "header.spice", str(netlist), ROOT, 7)
+    assert ("pwl(0 0.2 45n 0.2 45.1n 0.333333 113n 0.333333 113.1n 0.466667 181n 0.466667 181.1n 0.6 "
+            "249n 0.6 249.1n 0.733333 317n 0.733333 317.1n 0.866667 385n 0.866667 385.1n 1.0)") in deck
+    assert "tran 2p 453n" in deck
+
+
+def test_tune_fails_on_a_bad_level_count(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("TUNE_LEVELS", "x")
+    assert tune.main() == 1
+    assert "TUNE_LEVELS" in capsys.readouterr().err
+    assert not (tmp_path / "tune_curve.csv").exists()
 
 
 def test_tune_fails_without_its_environment(monkeypatch):

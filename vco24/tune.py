@@ -1,6 +1,7 @@
 """Tuning bench of VCO24: one ngspice run a bank code, vtune stepped within the run."""
 
 import concurrent.futures
+import math
 import os
 import subprocess
 import sys
@@ -10,18 +11,54 @@ from vco24.bench import signoff_environment
 
 NS = 1e-9
 CODES = range(8)
-# vtune plateaus: start-up at the low end, then the high end. The 10 kOhm source and the
-# varactor's well capacitance settle with a time constant near 18 ns, so the step gets 90 ns.
-PLATEAUS_NS = ((0, 45), (45, 145))
-SETTLE_NS = 90
 CYCLES = 20
+CURVE_FILE = "tune_curve.csv"
+
+# vtune plateaus: start-up at the low end, then steps up to the high end, with the frequency
+# taken over the last 10 ns of each. The 10 kOhm source and the varactor's well capacitance
+# settle with a time constant near 18 ns, so the full step of two levels gets 90 ns. The smaller
+# steps of a finer sweep settle to the same residual in 18 ns * ln(levels - 1) less.
+START_NS = 45
+SETTLE_NS = 90
+TAU_NS = 18
+WINDOW_NS = 10
 
 
-def vtune_levels(vdd):
-    return (0.2, vdd - 0.2)
+def plateaus_ns(levels=2):
+    """(start, stop) of each vtune plateau in ns."""
+    if levels < 2:
+        raise measure.MeasureError(f"at least two vtune levels are needed, not {levels}")
+    settle = math.ceil(SETTLE_NS - TAU_NS * math.log(levels - 1))
+    plateaus = [(0, START_NS)]
+    for _ in range(levels - 1):
+        start = plateaus[-1][1]
+        plateaus.append((start, start + settle + WINDOW_NS))
+    return tuple(plateaus)
 
 
-def deck(code, vdd, header, netlist, root):
+PLATEAUS_NS = plateaus_ns()
+
+
+def vtune_levels(vdd, levels=2):
+    """Evenly spaced plateaus from 0.2 V to vdd - 0.2 V."""
+    low, high = 0.2, vdd - 0.2
+    step = (high - low) / (levels - 1)
+    return (low, *(round(low + index * step, 6) for index in range(1, levels - 1)), high)
+
+
+def level_count():
+    """Number of vtune levels from TUNE_LEVELS, two unless set."""
+    text = os.environ.get("TUNE_LEVELS", "2")
+    try:
+        levels = int(text)
+    except ValueError:
+        raise measure.MeasureError(f"TUNE_LEVELS must be a whole number, not {text!r}") from None
+    if levels < 2:
+        raise measure.MeasureError(f"TUNE_LEVELS must be at least 2, not {levels}")
+    return levels
+
+
+def deck(code, vdd, header, netlist, root, levels=2):
     leaves = circuit.leaf_includes(netlist, root)
     with open(netlist) as handle:
         text = handle.read()
@@ -29,14 +66,15 @@ def deck(code, vdd, header, netlist, root):
         with open(os.path.join(root, "ip", "vco_varactor.spice")) as handle:
             text = handle.read()
     altermod = circuit.varicap_altermods(text, "xdut.xvar")
-    levels = vtune_levels(vdd)
-    points = [f"0 {levels[0]}"]
-    for (start, _), level in zip(PLATEAUS_NS[1:], levels[1:]):
+    plateaus = plateaus_ns(levels)
+    voltages = vtune_levels(vdd, levels)
+    points = [f"0 {voltages[0]}"]
+    for (start, _), level in zip(plateaus[1:], voltages[1:]):
         points.append(f"{start}n {points[-1].split()[1]}")
         points.append(f"{start + 0.1:g}n {level}")
     bits = [(code >> k) & 1 for k in range(3)]
     drives = "\n".join(f"vb{k} b{k}_drv 0 {vdd if bit else 0}\nrb{k} b{k}_drv b{k} 1k" for k, bit in enumerate(bits))
-    stop = PLATEAUS_NS[-1][1]
+    stop = plateaus[-1][1]
     return DECK.format(code=code, vdd=vdd, header=header, netlist=netlist, leaves=leaves, root=root, drives=drives,
                        points=" ".join(points), stop=stop, altermod=altermod)
 
@@ -73,12 +111,12 @@ wrdata tune_code{code}.txt v(xdut.tp) v(xdut.tn)
 """
 
 
-def plateau_frequencies(table):
+def plateau_frequencies(table, levels=2):
     """Frequency in each vtune plateau, over CYCLES cycles after it has settled."""
     tank = table["tp"] - table["tn"]
     result = []
-    for start, stop in PLATEAUS_NS:
-        begin = (30 if start == 0 else start + SETTLE_NS) * NS
+    for start, stop in plateaus_ns(levels):
+        begin = (30 if start == 0 else stop - WINDOW_NS) * NS
         value, end = measure.frequency(table["time"], tank, begin, CYCLES)
         if end > stop * NS:
             raise measure.MeasureError(f"plateau {start} to {stop} ns is too short for {CYCLES} cycles")
@@ -93,16 +131,25 @@ def code_range(frequencies):
     return frequencies[0], frequencies[-1]
 
 
-def run_code(code, vdd, header, netlist, root, workdir):
+def write_curve(path, vdd, plateaus):
+    """CSV of code, vtune and frequency, a row for each plateau of each code."""
+    with open(path, "w") as handle:
+        handle.write("code,vtune_v,frequency_ghz\n")
+        for code, values in plateaus.items():
+            for level, value in zip(vtune_levels(vdd, len(values)), values):
+                handle.write(f"{code},{level:.6g},{value / 1e9:.6f}\n")
+
+
+def run_code(code, vdd, header, netlist, root, workdir, levels=2):
     name = os.path.join(workdir, f"tune_code{code}.sp")
     with open(name, "w") as handle:
-        handle.write(deck(code, vdd, header, netlist, root))
+        handle.write(deck(code, vdd, header, netlist, root, levels))
     with open(os.path.join(workdir, f"tune_code{code}.log"), "w") as log:
         done = subprocess.run(["ngspice", "-b", name], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise measure.MeasureError(f"code {code}: ngspice exited {done.returncode}")
     table = measure.read_table(os.path.join(workdir, f"tune_code{code}.txt"), ["tp", "tn"])
-    return plateau_frequencies(table)
+    return plateau_frequencies(table, levels)
 
 
 def main():
@@ -113,9 +160,12 @@ def main():
     root = os.getcwd()
     workers = int(os.environ.get("TUNE_WORKERS", "2"))
     try:
+        levels = level_count()
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-            futures = {code: pool.submit(run_code, code, vdd, header, netlist, root, workdir) for code in CODES}
+            futures = {code: pool.submit(run_code, code, vdd, header, netlist, root, workdir, levels)
+                       for code in CODES}
             plateaus = {code: future.result() for code, future in futures.items()}
+        write_curve(os.path.join(workdir, CURVE_FILE), vdd, plateaus)
         ranges = {code: code_range(values) for code, values in plateaus.items()}
         low, high, overlap = measure.tuning_span(ranges)
         steps = measure.range_in_steps(ranges)

@@ -104,7 +104,8 @@ svaricap.
 ## Use
 
 Needed: ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, `signoff`,
-make, Python 3 with NumPy and pytest (`requirements.txt`).
+make, Python 3 with NumPy and pytest (`requirements.txt`). The datasheet plots also need
+matplotlib (`doc/requirements.txt`), which CI does not install.
 
 | Command | What it does |
 |---|---|
@@ -116,6 +117,8 @@ make, Python 3 with NumPy and pytest (`requirements.txt`).
 | `make crossings` | the crossing corners of `design/crossings.toml`, run once outside CI |
 | `make mismatch` | 30 fixed-seed samples of osc, startup, push and core_ac at tt and 10 of tune at ss_hot (`design/mismatch.toml`), outside CI |
 | `make divider-checks` | the divider bench with kicks of half size and of the other sign, and with 32 phases on a 1 ps step, against the base run, outside CI |
+| `make curves` | the tune bench with seven vtune levels (`TUNE_LEVELS=7`) at tt, ss_hot and ff_cold into build/curves/CORNER, each with its tune_curve.csv, outside CI |
+| `make datasheet-plots RUN=R3` | the datasheet PNGs in `doc/` from `make curves`, a startup run in build/startup, and optionally `ISF=` a divider run folder and `NOISE=` the model's JSON of each corner, outside CI |
 
 `.ci/run` installs what it uses and calls `make test`. It fails unless every configuration ends
 in SIGNOFF PASS or SIGNOFF OPEN.
