@@ -4,9 +4,12 @@ ANALOG := signoff/vco_core.toml signoff/vco_varactor.toml signoff/vco_bank.toml
 CROSSINGS := ss_hot_bcs ff_hot_low tt_wcs tt_bcs
 SCRIPTS := $(filter-out %_extract.py layout/merge_fingers.py,$(wildcard layout/*.py))
 MERGED := vco_core vco_bank
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes and deletes fixed file names in the temporary folder, so two
+# KLayout runs at once (another checkout's make layout) break each other without a folder of
+# their own.
+KLAYOUT := mkdir -p $(CURDIR)/build/tmp && TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: sim test pytest layout extract plots signoff pending crossings mismatch divider-checks curves datasheet-plots
+.PHONY: sim test pytest layout extract plots signoff pending crossings mismatch divider-checks curves noise-curves datasheet-runs datasheet-plots
 
 # osc bench at tt: frequency, swing, power and output swing
 sim:
@@ -85,15 +88,25 @@ curves:
 	  TUNE_LEVELS=7 signoff sim $(CONFIG) tune --corner $$corner --out build/curves/$$corner || exit 1; \
 	done
 
-# Datasheet PNGs in doc/ outside CI, from make curves and a startup run at tt in build/startup
-# (signoff sim signoff/vco.toml startup --corner tt --out build/startup). The ISF plot needs
-# ISF=<divider run folder> and the phase-noise plot NOISE="<model JSON of each corner>".
-# Needs matplotlib (doc/requirements.txt), so set PYTHON to an environment that has it.
-STARTUP ?= build/startup
+# Phase noise from 10 kHz to 10 MHz outside CI, at tt and at ff_cold, the worst corner at 1 MHz
+NOISE_CORNERS := tt ff_cold
+noise-curves:
+	@for corner in $(NOISE_CORNERS); do \
+	  MODEL_CURVE=1 signoff sim $(CONFIG) model --corner $$corner --out build/noise/$$corner || exit 1; \
+	done
+
+# The runs behind the datasheet's plots, outside CI: tuning and phase-noise curves, a start-up
+# run and a divider run at tt
+datasheet-runs: curves noise-curves
+	signoff sim $(CONFIG) startup --corner tt --samples 0 --out build/startup
+	signoff sim $(CONFIG) divider --corner tt --out build/divider
+
+# Datasheet PNGs in doc/ from the runs of make datasheet-runs. Needs matplotlib
+# (doc/requirements.txt), so set PYTHON to an environment that has it.
 DATASHEET = $(PYTHON) doc/plot_datasheet.py
 datasheet-plots:
 	@test -n "$(RUN)" || { echo "datasheet-plots: name the run, e.g. RUN=R3" >&2; exit 1; }
 	$(DATASHEET) tuning --run $(RUN) --source extracted $(addprefix build/curves/,$(CURVE_CORNERS))
-	$(DATASHEET) startup --run $(RUN) --source extracted $(STARTUP)
-	$(if $(ISF),$(DATASHEET) isf --run $(RUN) --source schematic $(ISF),@echo "datasheet-plots: no ISF folder given, the ISF plot is not drawn")
-	$(if $(NOISE),$(DATASHEET) noise --run $(RUN) --source model $(NOISE),@echo "datasheet-plots: no NOISE files given, the phase-noise plot is not drawn")
+	$(DATASHEET) startup --run $(RUN) --source extracted build/startup
+	$(DATASHEET) isf --run $(RUN) --source schematic build/divider
+	$(DATASHEET) noise --run $(RUN) --source model $(foreach corner,$(NOISE_CORNERS),build/noise/$(corner)/spec/model/$(corner)/model.json)

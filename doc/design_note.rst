@@ -163,6 +163,14 @@ column of that run carried the drift of the tp kicks in all five runs alike.
      - 3.9 to 5.9
      - 4.5 to 7.3
 
+The tail mirror copies the 100 uA reference 24 times into ts and 1.5 times into the vbp
+network. The reference diode, the tail and the vbp mirror share L 0.3 um, twice the first
+cut's, because the diode's flicker noise reaches the tail gate unfiltered at 1 MHz and was the
+largest phase-noise term at ff_cold (Design failures, "Phase noise missed at ff_cold"). For the
+same current the flicker density falls with the square of L. The cost is a gate capacitance of
+1.04 pF against 0.27 pF (.ac of the three mirror devices at tt, in a scratch deck), which only
+the reference current pulls down from vdd at enable, so start-up is slower.
+
 Tuning
 ------
 The bank has binary units of two 156 fF MIMs and a 60 um NMOS switch each (two halves of three

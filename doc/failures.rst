@@ -272,3 +272,60 @@ The first ``make mismatch`` gave pushing from 0.6 to 22.9 MHz/V over 30 samples 
 each copy drew its own mismatch, so the figure held the frequency difference of two samples.
 The bench now runs one copy twice, on 1.14 V and then on 1.26 V, which keeps one sample. Its
 nominal figure is unchanged (5.247 MHz/V at tt), and the 30 samples now give 4.6 to 6.5 MHz/V.
+
+Phase noise missed at ff_cold
+-----------------------------
+The first model runs on the R2 circuits met phase_noise at tt (-120.7 dBc/Hz) but gave
+-109.3 dBc/Hz at ff_cold and -110.5 dBc/Hz at ff_cold_wcs against at most -112 dBc/Hz
+(``signoff sim signoff/vco.toml model``, runs model ff_cold1 and ff_cold_wcs1). The bias term
+made 95 % of it at ff_cold. The reference diode's flicker noise reaches the tail gate and the
+vbp mirror unfiltered at 1 MHz, since the gate filter's corner is near 300 MHz (finding R3), and
+the mirror copies it 24 times into the tail current. At ff_cold the frequency moves by
+-7.8 MHz/mA with tail current and -31 MHz/V with vbp, both the same way, so the two paths add.
+A .noise run of the tail block alone at ff_cold put 0.48 nA/rtHz of the 0.50 nA/rtHz at ts on
+the reference diode. A channel of twice the length quarters that flicker density for the same
+current, so the reference, the tail and the vbp mirror went from L 0.15 um to 0.3 um with twice
+the width. The tail noise at ts fell to 0.29 nA/rtHz and ff_cold gave -113.2 dBc/Hz (run model
+ff_cold2). A longer reference alone, with the tail kept at 0.15 um, lost the mirror's tracking:
+1.52 mA at ss_cold and 2.02 mA at ff_cold against 2.5 mA.
+
+The price is start-up. The tail gate now holds about four times the capacitance, and at enable
+only the 100 uA reference pulls it down from vdd, so t90 at ss_hot went from 38.2 ns to
+46.4 ns (run startup ss_hot of the tail change), 3.6 ns inside the limit.
+
+Model frequency high at cold corners
+------------------------------------
+The half circuit with first-harmonic capacitances ran above the transient at the cold, fast
+corners: +0.507 % at ff_cold and +0.421 % at ff_cold_wcs, +0.197 % at ss_cold_bcs, +0.013 % at
+tt and -0.148 % at ss_hot (runs model CORNER1 and CORNER2 of the R2 circuits). model_frequency
+allows 0.5 %. Three attempts were made on the model.
+
+1. First harmonic alone, the model as the architecture gives it: +0.507 % at ff_cold, and
+   +0.511 % with the longer tail mirror (run model ff_cold2).
+2. The blocks' .ac at the model's own frequency instead of 2.44 GHz, in case the coil and the
+   resistors in series with the capacitors made the capacitances frequency dependent. The blocks
+   deck of run model ff_cold1 run again at 2.4864 GHz and 2.499 GHz gave 2.49899 GHz both times
+   against 2.49898 GHz, so this was not the cause. Using 16 of the 32 cycle points moved the
+   result by 0.01 %, so the sampling was not the cause either.
+3. The error followed the tank voltage's harmonic content (3rd harmonic 2.3 % of the
+   fundamental at ff_cold, 0.5 % at ss_hot). A tank whose voltage carries harmonics runs below
+   its first-harmonic resonance by 1/2 sum (n^2 - 1) (V_n/V_1)^2 (Groszkowski's balance of
+   reactive power), and the first-harmonic model leaves that out. The model now takes the
+   harmonics from the 32 cycle points of the reference that it already reads and applies the
+   shift (-0.217 % at ff_cold). Applied to the runs above, the worst error fell to +0.293 % at
+   ff_cold.
+
+ngspice notes split the model's values
+--------------------------------------
+The first model runs at ss_hot and ss_cold stopped with "no value o5_xmn1_w in the log". The
+frozen .noise deck needs dynamic gmin stepping there, and ngspice writes its notes on stderr
+unbuffered while stdout is buffered, so with both in one file a note landed in the middle of a
+"value" line. Every bench run now keeps stderr in a file of its own.
+
+KLayout runs breaking each other
+--------------------------------
+A ``make layout`` started while a clean-clone CI run drew its cells failed with "No such file or
+directory: /tmp/via_stack_code_pre.py". The kit's PCell library writes its preprocessed PCell
+code to fixed names in the temporary folder and deletes them after loading, so two KLayout runs
+at once delete each other's files. The Makefile now gives KLayout a temporary folder under
+build/.

@@ -92,8 +92,10 @@ def run(setup, name, text):
     path = os.path.join(setup.workdir, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
-    with _slots, open(os.path.join(setup.workdir, name + ".log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", path], cwd=setup.workdir, stdout=log, stderr=subprocess.STDOUT)
+    # ngspice's notes on stderr would split its buffered stdout mid-line, so they go apart
+    with _slots, open(os.path.join(setup.workdir, name + ".log"), "w") as log, \
+            open(os.path.join(setup.workdir, name + ".err"), "w") as errors:
+        done = subprocess.run(["ngspice", "-b", path], cwd=setup.workdir, stdout=log, stderr=errors)
     if done.returncode != 0:
         raise measure.MeasureError(f"{name}: ngspice exited {done.returncode}")
     with open(os.path.join(setup.workdir, name + ".log")) as handle:

@@ -90,6 +90,22 @@ def noise_ends(nodes, cell):
     return nodes[0], nodes[1]
 
 
+def coupled_nets(text, cell):
+    """Inner nets of a cell that reach a port only through a MIM, such as an AC-coupled gate."""
+    header, body = subckt(text, cell)
+    ports = set(header[2:])
+    nets = []
+    for line in body:
+        if not line.lower().startswith("x"):
+            continue
+        _, nodes, kind, _ = split_instance(line)
+        if kind == "cap_cmim" and len(nodes) == 2 and (nodes[0] in ports) != (nodes[1] in ports):
+            inner = nodes[1] if nodes[0] in ports else nodes[0]
+            if inner not in nets:
+                nets.append(inner)
+    return nets
+
+
 def top_level(vco_text, core_name, vbp_source="dc 0", ts_net="ts_core", vbp_net="vbp_core"):
     """The body of the vco subcircuit as top-level lines, with the core replaced by core_name.
 

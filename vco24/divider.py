@@ -147,11 +147,15 @@ def kick_plan(pilot_figures):
     return plan, spacing, stop
 
 
-def kicked_pair(setup, core_name, core_text, tag, plan, stop):
-    """The reference and the kicked transient, on the same breakpoints and pinned step."""
+def kicked_pair(setup, core_name, core_text, tag, plan, stop, cycle=None):
+    """The reference and the kicked transient, on the same breakpoints and pinned step.
+
+    cycle, if given, is (times, nets): the reference also reads those nets at those times.
+    """
     step = f"{STEP_PS:g}p"
     frozen_times = [t for node, t, _ in plan if node == "dp"]
     frozen_nets = sorted(set(TOP_NET.values()) - {"0"})
+    cycle_times, cycle_nets = cycle if cycle else ([], [])
     results = {}
     for kind in ("reference", "kicked"):
         sources = []
@@ -159,13 +163,18 @@ def kicked_pair(setup, core_name, core_text, tag, plan, stop):
             times = [t for n, t, _ in plan if n == node]
             charges = [q if kind == "kicked" else 0.0 for n, _, q in plan if n == node]
             sources.append(kick_source(f"ik_{node}", TOP_NET[node], times, charges))
-        lines = [f"save v(tp) v(tn) i(vsense_ts) " + " ".join(f"v({net})" for net in frozen_nets),
+        saved = sorted(set(frozen_nets) | set(cycle_nets))
+        lines = [f"save v(tp) v(tn) i(vsense_ts) " + " ".join(f"v({net})" for net in saved),
                  f"tran {step} {stop / NS:.6g}n 0 {step}",
                  f"wrdata {kind}_{tag}.txt v(tp) v(tn)"]
         if kind == "reference":
             for j, t in enumerate(frozen_times):
                 for net in frozen_nets:
                     label = f"f{j}_{net.replace('.', '_')}"
+                    lines += [f"meas tran {label} find v({net}) at={t:.6e}", f"echo \"value {label} $&{label}\""]
+            for j, t in enumerate(cycle_times):
+                for net in cycle_nets:
+                    label = f"c{j}_{net.replace('.', '_')}"
                     lines += [f"meas tran {label} find v({net}) at={t:.6e}", f"echo \"value {label} $&{label}\""]
             lines += [f"meas tran itail avg i(vsense_ts) from={(stop - 100 * NS):.6e} to={stop:.6e}",
                       "echo \"value itail $&itail\""]
@@ -178,7 +187,9 @@ def kicked_pair(setup, core_name, core_text, tag, plan, stop):
     for j in range(len(frozen_times)):
         frozen.append({net: values["reference"][f"f{j}_{top.replace('.', '_')}"] if top != "0" else 0.0
                        for net, top in TOP_NET.items()})
-    return frozen, values["reference"]["itail"]
+    cycle_values = [{net: values["reference"][f"c{j}_{net.replace('.', '_')}"] for net in cycle_nets}
+                    for j in range(len(cycle_times))]
+    return frozen, values["reference"]["itail"], cycle_values
 
 
 def sensitivities(setup, tag, plan, f0):
@@ -202,13 +213,42 @@ def sensitivities(setup, tag, plan, f0):
     return result, ripple, swing
 
 
-def frozen_deck(setup, core_text, frozen, mean_ts, pilot_figures, f0):
+def offsets_of(sweep):
+    """Offsets in Hz of an ngspice sweep: one offset, or (start, stop, points a decade)."""
+    if isinstance(sweep, (int, float)):
+        return np.array([float(sweep)])
+    start, stop, per_decade = sweep
+    count = int(round(per_decade * math.log10(stop / start))) + 1
+    return start * 10 ** (np.arange(count) / per_decade)
+
+
+def noise_lines(node, label, sweep, white_at=None):
+    """.noise of v(node) at the offsets of sweep, and at white_at for the white part, echoed as
+    value LABEL_i for each offset and value LABEL_w."""
+    if isinstance(sweep, (int, float)):
+        commands = [(f"lin 2 {sweep:g} {white_at if white_at else 1.001 * sweep:.6g}", ["0", "w" if white_at else None])]
+    else:
+        start, stop, per_decade = sweep
+        commands = [(f"dec {per_decade} {start:g} {stop:g}", [str(i) for i in range(len(offsets_of(sweep)))])]
+        if white_at:
+            commands.append((f"lin 1 {white_at:.6g} {white_at:.6g}", ["w"]))
+    lines = []
+    for command, names in commands:
+        lines += [f"noise v({node}) vdum {command}", "let s = noise1.onoise_spectrum"]
+        for index, name in enumerate(names):
+            if name is not None:
+                lines += [f"let s{index} = s[{index}]", f"echo \"value {label}_{name} $&s{index}\""]
+        lines.append("destroy all")
+    return lines
+
+
+def frozen_deck(setup, core_text, frozen, mean_ts, pilot_figures, f0, sweep=OFFSET):
     """.noise of every noisy core device at each frozen point, the coil, and the tail block."""
     devices = circuit.noisy_devices(core_text)
     lines = [f"* VCO24 divider bench, frozen noise", f".include {setup.header}", f".include {setup.netlist}",
              setup.leaves.rstrip(), f".include {os.path.join(setup.root, 'ip', 'vco_coil.spice')}",
              "vdum dum 0 dc 0 ac 1", "rdum dum 0 1"]
-    outputs = []
+    analyses = []
     for j, point in enumerate(frozen):
         for net, value in point.items():
             if net != "vss":
@@ -219,33 +259,31 @@ def frozen_deck(setup, core_text, frozen, mean_ts, pilot_figures, f0):
             lines += [f"{name}_{j} {sensed} {' '.join(held[1:])} {cell} {parameters}",
                       f"vs{j}_{name} {sensed} {held[0]} 0",
                       f"h{j}_{name} o{j}_{name} 0 vs{j}_{name} 1"]
-            outputs.append((f"o{j}_{name}", f"lin 2 {OFFSET:g} {f0:.6g}"))
+            analyses += noise_lines(f"o{j}_{name}", f"o{j}_{name}", sweep, f0)
     lines += ["xcoil_f ncoil 0 vco_coil", "vscoil ncoil 0 0", "hcoil ocoil 0 vscoil 1"]
-    outputs.append(("ocoil", f"lin 2 {f0:.6g} {1.001 * f0:.6g}"))
+    analyses += noise_lines("ocoil", "ocoil", f0)
     lines += [f"vvdd_f vdd_f 0 {setup.vdd}", "iref_f iref_f 0 100u", "rref_f iref_f 0 100k", "cref_f iref_f 0 1p",
               f"ven_f en_f 0 {setup.vdd}", "xtail_f vdd_f iref_f en_f ts_f vbp_f 0 vco_tail",
               f"vts_f nts_f 0 dc {mean_ts:.6g}", "vst_f ts_f nts_f 0", "htail otail 0 vst_f 1",
               f"bslow oslow 0 v = {pilot_figures['k_tail']:.6e} * i(vst_f) + {pilot_figures['k_vbp']:.6e} * v(vbp_f)"]
-    outputs += [("otail", f"lin 2 {2 * f0:.6g} {2.002 * f0:.6g}"), ("oslow", f"lin 2 {OFFSET:g} {1.001 * OFFSET:g}")]
-    lines += [".option num_threads=1", ".control"]
-    for node, sweep in outputs:
-        lines += [f"noise v({node}) vdum {sweep}", "let s = noise1.onoise_spectrum",
-                  "let s0 = s[0]", f"echo \"value {node}_0 $&s0\"", "let s1 = s[1]", f"echo \"value {node}_1 $&s1\""]
-        lines.append("destroy all")
-    lines += [".endc", ".end", ""]
+    analyses += noise_lines("otail", "otail", 2 * f0)
+    analyses += noise_lines("oslow", "oslow", sweep)
+    lines += [".option num_threads=1", ".control", *analyses, ".endc", ".end", ""]
     return "\n".join(lines), devices
 
 
-def core_noise(setup, divider, pilot_figures):
-    """Phase noise at 1 MHz of one core, with its figures and the parts that make it."""
-    tag = "with" if divider else "without"
-    core_name, core_text = setup.core(divider)
+def phase_noise(setup, core_name, core_text, device_text, tag, pilot_figures, sweep=OFFSET, cycle=None):
+    """Phase noise of one core at the offsets of sweep, with the parts that make it.
+
+    The kicks and the frozen node voltages come from the core core_name, defined by core_text
+    or by signoff's netlist; the noisy devices, frozen at those voltages, from device_text.
+    """
     plan, spacing, stop = kick_plan(pilot_figures)
-    frozen, itail = kicked_pair(setup, core_name, core_text, tag, plan, stop)
+    frozen, itail, cycle_values = kicked_pair(setup, core_name, core_text, tag, plan, stop, cycle)
     f0 = pilot_figures["f0"]
     isf, ripple, swing = sensitivities(setup, tag, plan, f0)
     mean_ts = float(np.mean([point["ts"] for point in frozen]))
-    text, devices = frozen_deck(setup, core_text, frozen, mean_ts, pilot_figures, f0)
+    text, devices = frozen_deck(setup, device_text, frozen, mean_ts, pilot_figures, f0, sweep)
     values = run(setup, f"frozen_{tag}", text)
 
     at = isf["dp"][0]
@@ -257,33 +295,53 @@ def core_noise(setup, divider, pilot_figures):
         shift = 0.0 if net in isf else math.pi
         return noise.periodic_interp(isf[own][0], isf[own][1], at - shift)
 
+    offsets = offsets_of(sweep)
+    # parts[name][i] = (white, flicker) at offset i
     parts = {}
     for name, nodes, cell, _ in devices:
-        white = np.array([values[f"o{j}_{name}_1"] ** 2 for j in range(len(at))])
-        total = np.array([values[f"o{j}_{name}_0"] ** 2 for j in range(len(at))])
-        flicker = np.clip(total - white, 0, None)
+        white = np.array([values[f"o{j}_{name}_w"] ** 2 for j in range(len(at))])
         first, second = circuit.noise_ends(nodes, cell)
         weight = sensitivity(first) - sensitivity(second)
-        parts[name] = noise.source_terms(at, weight, white, flicker)
-    coil = sensitivity("tp") - sensitivity("tn")
-    parts["coil"] = noise.source_terms(at, coil, np.full_like(at, values["ocoil_0"] ** 2), np.zeros_like(at))
+        parts[name] = []
+        for i in range(len(offsets)):
+            total = np.array([values[f"o{j}_{name}_{i}"] ** 2 for j in range(len(at))])
+            parts[name].append(noise.source_terms(at, weight, white, np.clip(total - white, 0, None)))
+    coil = noise.source_terms(at, sensitivity("tp") - sensitivity("tn"), np.full_like(at, values["ocoil_0"] ** 2),
+                              np.zeros_like(at))
     ts_ac = sensitivity("ts") - noise.cycle_mean(at, sensitivity("ts"))
-    parts["tail"] = noise.source_terms(at, ts_ac, np.full_like(at, values["otail_0"] ** 2), np.zeros_like(at))
-    parts["bias"] = (values["oslow_0"] ** 2, 0.0)
-    total = sum(white + flicker for white, flicker in parts.values())
-    figures = {"pn_dbc": noise.to_dbc(total, OFFSET), "alpha": alpha(setup, core_name, core_text, tag), "f0_ghz": f0 / 1e9, "tail_ma": itail * 1e3,
-               "ripple_pct": ripple, "swing_vpp": swing, "recovery_ns": pilot_figures["recovery"] / NS,
-               "spacing_ns": spacing / NS, "k_vbp_mhz_per_v": pilot_figures["k_vbp"] / 2 / math.pi / 1e6,
+    tail = noise.source_terms(at, ts_ac, np.full_like(at, values["otail_0"] ** 2), np.zeros_like(at))
+    parts["coil"] = [coil] * len(offsets)
+    parts["tail"] = [tail] * len(offsets)
+    parts["bias"] = [(values[f"oslow_{i}"] ** 2, 0.0) for i in range(len(offsets))]
+    totals = [sum(white + flicker for white, flicker in (terms[i] for terms in parts.values())) for i in range(len(offsets))]
+    pn = [noise.to_dbc(total, offset) for total, offset in zip(totals, offsets)]
+    at_1m = int(np.argmin(np.abs(offsets - OFFSET)))
+    total = totals[at_1m]
+    shares = {name: 10 * math.log10(sum(terms[at_1m]) / total) if sum(terms[at_1m]) > 0 else -math.inf
+              for name, terms in parts.items()}
+    return {"pn_dbc": pn[at_1m], "offsets": offsets, "pn_curve": pn, "isf": isf, "ripple_pct": ripple,
+            "swing_vpp": swing, "itail": itail, "spacing": spacing, "cycle": cycle_values, "shares": shares,
+            "parts_dbc": {name: [noise.to_dbc(w, OFFSET) if w > 0 else None, noise.to_dbc(f, OFFSET) if f > 0 else None]
+                          for name, (w, f) in ((n, t[at_1m]) for n, t in parts.items())}}
+
+
+def core_noise(setup, divider, pilot_figures):
+    """Phase noise at 1 MHz of one core, with its figures and the parts that make it."""
+    tag = "with" if divider else "without"
+    core_name, core_text = setup.core(divider)
+    result = phase_noise(setup, core_name, core_text, core_text, tag, pilot_figures)
+    figures = {"pn_dbc": result["pn_dbc"], "alpha": alpha(setup, core_name, core_text, tag),
+               "f0_ghz": pilot_figures["f0"] / 1e9, "tail_ma": result["itail"] * 1e3,
+               "ripple_pct": result["ripple_pct"], "swing_vpp": result["swing_vpp"],
+               "recovery_ns": pilot_figures["recovery"] / NS, "spacing_ns": result["spacing"] / NS,
+               "k_vbp_mhz_per_v": pilot_figures["k_vbp"] / 2 / math.pi / 1e6,
                "k_tail_mhz_per_ma": pilot_figures["k_tail"] / 2 / math.pi / 1e9}
-    shares = {name: 10 * math.log10((w + f) / total) if w + f > 0 else -math.inf for name, (w, f) in parts.items()}
-    record = {"figures": figures, "shares_db": shares,
-              "parts_dbc": {name: [noise.to_dbc(w, OFFSET) if w > 0 else None, noise.to_dbc(f, OFFSET) if f > 0 else None]
-                            for name, (w, f) in parts.items()},
-              "isf": {node: [list(map(float, p)), list(map(float, v))] for node, (p, v) in isf.items()},
+    record = {"figures": figures, "shares_db": result["shares"], "parts_dbc": result["parts_dbc"],
+              "isf": {node: [list(map(float, p)), list(map(float, v))] for node, (p, v) in result["isf"].items()},
               "capacitance_pf": {k: v * 1e12 for k, v in pilot_figures["capacitance"].items()}}
     with open(os.path.join(setup.workdir, f"divider_{tag}.json"), "w") as handle:
         json.dump(record, handle, indent=1)
-    return figures, shares
+    return figures, result["shares"]
 
 
 def alpha(setup, core_name, core_text, tag):

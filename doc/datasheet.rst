@@ -1,0 +1,178 @@
+VCO24 datasheet
+===============
+
+VCO24 is a 2.40 to 2.48 GHz LC VCO for a low-power radio on IHP SG13G2, built from the 1.2 V
+sg13_lv devices. Its core is a complementary cross-coupled pair that reaches the tank through a
+series coupling capacitor Ccpl on each side, with a Cb/Cg capacitive divider feeding the PMOS
+gates, after "A Phase Noise Reduction Technique in LC Cross-coupled Oscillators with Adjusting
+Transistors Operating Regions" (Aghabagheri, Miar-Naimi and Javadi, section 3). A 3-bit bank and
+an accumulation-MOS varactor tune it, a PMOS tail mirror with an enable feeds it, and an inverter
+buffer on each side drives 50 fF. The coil is a lumped 2 nH model with Q of 12 at 2.44 GHz,
+outside the drawn cells.
+
+Every figure below names its run and says whether it comes from the model, the schematic or an
+extracted layout. @@RUNS@@
+
+Block diagram
+-------------
+
+::
+
+        vdd --[vco_tail: PMOS mirror on iref, enable, vbp, ts filter]-- ts, vbp
+                                   |
+  dp -Ccpl||Rdc- tp ---+--- coil ---+--- tn -Ccpl||Rdc- dn
+   Mp1(g=gp) Mn1(g=tn) +- varactor -+ Mn2(g=tp) Mp2(g=gn)
+     gp = Cb from dn,  +- bank b2:0 -+ gn = Cb from dp, Cg between gp and gn
+                       +-- buffer ---+--> op, on (50 fF each)
+                           (en)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+     - View
+   * - vco_core
+     - NMOS pair 64 um, PMOS pair 80 um (L 0.13 um), Ccpl 3 pF, Rdc 94 Ohm, Cb 1.35 pF, Cg
+       76 fF, PMOS gate resistors 1.5 kOhm
+     - drawn and extracted
+   * - vco_varactor
+     - three svaricaps, 6.8 um by 0.8 um, 10 fingers
+     - drawn and extracted
+   * - vco_bank
+     - three binary units of MIM pairs with NMOS switches, and a fixed trim pair
+     - drawn and extracted
+   * - vco_tail
+     - PMOS mirror of 24 from iref into ts, vbp network, enable switch, 4 pF on ts
+     - schematic
+   * - vco_buffer
+     - per side an AC-coupled self-biased inverter and an output inverter, with enable
+     - schematic
+   * - vco_coil
+     - 2 nH with 2.55 Ohm in series (Q 12 at 2.44 GHz and 27 C)
+     - lumped model
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - iref
+     - input
+     - reference current, 100 uA sunk from the pin to vss
+   * - en
+     - input
+     - high enables the VCO. Low turns the tail off, opens the buffer's self-bias and parks op
+       and on low
+   * - vtune
+     - input
+     - fine tuning, 0.2 V to vdd - 0.2 V. A higher vtune gives a higher frequency
+   * - b2, b1, b0
+     - input
+     - static band code. Code 0 is the highest band, code 7 the lowest
+   * - op, on
+     - output
+     - rail-to-rail outputs in antiphase, each for 50 fF
+
+The reference's current source must be disabled together with en. With en low the tail's
+enable switch pulls its mirror gates to vdd, and a reference sink left on then draws its 100 uA
+from vdd through the tail's filter resistor.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply vdd
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - Reference current
+     - 100 uA, with 100 kOhm and 1 pF beside the sink in the benches
+   * - Logic inputs (en, b2:b0)
+     - 1.2 V logic through 1 kOhm, 100 ps edges in the benches
+   * - vtune source
+     - through 10 kOhm in the benches
+   * - Output load
+     - 50 fF on each of op and on
+
+The benches run four corners of the specification, tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C,
+wcs passives), ss_cold (1.08 V, -40 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs passives),
+and two crossings found on the way, ff_cold_wcs (ff MOS, 1.32 V, -40 C, wcs passives) and
+ss_cold_bcs (ss MOS, 1.08 V, -40 C, bcs passives).
+
+Performance
+-----------
+
+@@TABLE@@
+
+Curves
+------
+
+@@PLOTS@@
+
+Changes from the 180 nm original
+--------------------------------
+
+The original was designed in a 180 nm CMOS process at 1.8 V for 900 MHz, drawing 3.11 mA,
+with NMOS of W/L 320 and PMOS of W/L 160, and reached -138.4 dBc/Hz at 1 MHz, about 6 dB better
+than the same oscillator without the divider. VCO24 keeps the topology and changes the rest.
+
+- Devices and supply. The core uses the 1.2 V sg13_lv devices at L 0.13 um, from 1.08 to
+  1.32 V. The tank common mode is one NMOS Vgs above ground and the tail takes its Vsd from the
+  rest, so the swing is set by headroom at ss_hot (@@SWING@@). The NMOS pair is 64 um and the
+  PMOS pair 80 um. The band is 2.7 times the original's frequency, so the coil is 2 nH with Q
+  of 12 and the tank holds about 4.3 pF in the half circuit at tt (@@TANKRUN@@).
+- Divider ratio. alpha, taken as the .ac ratio v(gp)/v(dn) at the running point, is
+  @@ALPHA@@ with Cg and @@ALPHANODIV@@ with Cg removed (core_ac at tt, schematic core). The
+  first cut's 0.4 pF Cb gave the core without Cg an alpha of only 0.72, so it still divided and
+  was no fair reference. Cb went to 1.35 pF, which makes the reference a plain core, and Cg
+  stayed at two 38 fF MIMs because larger Cg lost more swing than it gained (Design failures,
+  "Divider cost phase noise").
+- Coupling capacitor. Ccpl was first sized at 1 pF, and the VCO then failed to start at
+  2.42 GHz, because against about 0.25 pF on each drain less than half of the drain current
+  reached the tank. It went to 3 pF (22 Ohm at 2.44 GHz), with the NMOS widened from 48 um to
+  64 um, and Rdc of 94 Ohm across it carries the drains' DC and keeps the slow mode of the PMOS
+  pair through Cb damped at ff_cold_wcs.
+- The divider's effect. At tt the divider bench gives @@PNWITH@@ dBc/Hz with the divider and
+  @@PNWITHOUT@@ dBc/Hz without it, at equal tail current and vbp, a gain of @@GAIN@@ dB
+  (@@DIVRUN@@, schematic core). Most of it comes from the lower frequency sensitivity of the
+  divided core to its bias (tail current and vbp), not from the core's own devices, whose noise
+  gains less than 1 dB. The paper's mechanism does not occur here: both NMOS stay saturated at
+  the crossings, with Vdsat - Vds of @@TRIODETT@@ mV at tt and @@TRIODEWORST@@ (core_ac,
+  schematic core), so the row that asks for triode there stays unmet.
+- Tail mirror. The reference, tail and vbp mirror devices use L 0.3 um, because the reference's
+  flicker noise, copied 24 times into the tail, set the phase noise at ff_cold.
+- Frequency equation. The paper's equations (4) and (5) for the frequency do not reduce to the
+  known cases (with Cg = 0, (5) gives 1/(2 pi sqrt(L (Cvar - Cb)))), so the model solves a half
+  circuit written afresh.
+
+How the figures are made
+------------------------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the phase
+noise is an estimate. The model bench (vco24/model.py, at every corner on the netlist that
+signoff configures) takes the impulse sensitivity of dp, gp, tp and ts from charge kicks in one
+transient against a reference run with the same breakpoints and step, and the noise of every
+device of the core, the coil and the tail block from .noise with the devices frozen at points of
+the steady cycle. The phase noise then follows "A General Theory of Phase Noise in Electrical
+Oscillators" (Hajimiri and Lee, sections III and IV) with 2 dw^2. The noisy devices are those of
+the schematic core, held at the node voltages of the extracted core's cycle, because the
+extracted netlist keeps no device that the bench could name.
+
+The model's frequency comes from a half circuit of the tank node, the drain and the PMOS gate,
+with V3 = -alpha V2, whose nodal determinant is solved for the frequency and the large-signal
+transconductance together. Its capacitances and conductances are first-harmonic averages of the
+.op and .ac admittances of the core and the tank's blocks at 32 points of the cycle, and a
+correction for the tank voltage's harmonics follows (Groszkowski). The transient's period is
+used only as the reference of the model's frequency error.
