@@ -6,7 +6,7 @@ xcore ts tp tn vbp vss vco_core
 xcoil tp tn vco_coil
 xvar tp tn vtune vss vco_varactor
 xbank tp tn b0 b1 b2 vdd vss vco_bank
-xbuf vdd tp tn op on vss vco_buffer
+xbuf vdd en tp tn op on vss vco_buffer
 
 * wiring estimates
 * tank nets run from the core to the coil, varactor, bank and buffer

@@ -87,6 +87,23 @@ def test_window_outside_the_data_fails():
         measure.mean(time, signal, 5 * NS, 5 * NS)
 
 
+def test_farthest_from_a_level_on_either_side():
+    time, signal = sine(1e9, amplitude=0.05, offset=0.02, stop=10 * NS)
+    # up to 0.07 above zero, down to 0.03 below it
+    assert measure.farthest(time, signal, 2 * NS, 8 * NS) == pytest.approx(0.07, rel=1e-6)
+    assert measure.farthest(time, -signal, 2 * NS, 8 * NS) == pytest.approx(0.07, rel=1e-6)
+    assert measure.farthest(time, signal, 2 * NS, 8 * NS, level=0.04) == pytest.approx(0.07, rel=1e-6)
+    assert measure.farthest(time, signal, 2 * NS, 8 * NS, level=-0.01) == pytest.approx(0.08, rel=1e-6)
+
+
+def test_farthest_sees_only_its_window():
+    time = np.linspace(0, 10 * NS, 1001)
+    signal = np.where(time < 5 * NS, 0.5, 0.01)
+    assert measure.farthest(time, signal, 6 * NS, 10 * NS) == pytest.approx(0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.farthest(time, signal, 6 * NS, 12 * NS)
+
+
 def test_values_at_crossings():
     time, reference = sine(1e9, stop=10 * NS)
     _, lagging = sine(1e9, stop=10 * NS, phase=-math.pi / 2)

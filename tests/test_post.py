@@ -1,5 +1,6 @@
 import math
 import pathlib
+import shutil
 
 import numpy as np
 import pytest
@@ -137,6 +138,83 @@ def test_main_prints_figures(tmp_path, capsys):
     assert post.main(["push", "--dir", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "pushing_mhz_per_v = 8.33" in out
+
+
+# off bench
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def off_table(op=0.03, on=0.012, current=0.05e-6, stop=1000 * NS):
+    """A VCO at 2.44 GHz and 1.4 Vpp until en falls at 20 ns, then parked, on a coarser step."""
+    time = np.concatenate([np.arange(0, 25 * NS, 1e-12), np.arange(25 * NS, stop + 0.5 * NS, 1 * NS)])
+    running = time < 20 * NS
+    phase = 2 * math.pi * 2.44e9 * time
+    return {
+        "time": time,
+        "tp": np.where(running, 0.5 + 0.35 * np.sin(phase), 0.3),
+        "tn": np.where(running, 0.5 - 0.35 * np.sin(phase), 0.3),
+        "op": np.where(running, 0.6 + 0.6 * np.sign(np.sin(phase)), op),
+        "on": np.where(running, 0.6 - 0.6 * np.sign(np.sin(phase)), on),
+        "isupply": np.where(running, 2e-3, current),
+    }
+
+
+def test_off_figures_of_a_known_run():
+    figures, failures = post.off_figures(off_table(), vdd=1.2)
+    assert failures == []
+    assert figures["run_swing_vpp"] == pytest.approx(0.7 * 2, rel=1e-3)
+    assert figures["off_current_ua"] == pytest.approx(0.05, rel=1e-9)
+    assert figures["off_out_mv"] == pytest.approx(30.0, rel=1e-9)
+    assert figures["off_out_pct"] == pytest.approx(2.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("op, on", [(0.03, 0.012), (0.012, 0.03), (-0.03, 0.012), (0.012, -0.03)])
+def test_off_outputs_are_the_farther_side_in_either_order_and_sign(op, on):
+    figures, _ = post.off_figures(off_table(op=op, on=on), vdd=1.2)
+    assert figures["off_out_mv"] == pytest.approx(30.0, rel=1e-9)
+
+
+def test_off_current_is_the_mean_of_the_last_100_ns_only():
+    table = off_table()
+    # 1 uA falling to 0 over 800 to 900 ns lies outside the window; samples are 1 ns apart
+    late = table["time"] > 899.5 * NS
+    ramp = (table["time"] >= 800 * NS) & ~late
+    table["isupply"][ramp] = 1e-6 * (900 * NS - table["time"][ramp]) / (100 * NS)
+    # 0.06 uA falling to 0.04 uA across the window
+    table["isupply"][late] = 0.06e-6 - 0.02e-6 * (table["time"][late] - 900 * NS) / (100 * NS)
+    figures, _ = post.off_figures(table, vdd=1.2)
+    assert figures["off_current_ua"] == pytest.approx(0.05, rel=1e-6)
+
+
+def test_off_run_too_short_for_its_window_fails():
+    figures, failures = post.off_figures(off_table(stop=110 * NS), vdd=1.2)
+    assert figures == {}
+    assert failures and failures[0].startswith("window")
+
+
+def test_off_main_prints_the_figures_of_a_known_file(tmp_path, capsys):
+    shutil.copy(CASES / "off_run.txt", tmp_path / "off.txt")
+    assert post.main(["off", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
+    out = capsys.readouterr().out
+    # mean of 0.06, 0.05 and 0.04 uA over 100 to 200 ns by the trapezoid rule; op parked at 30 mV
+    assert "off_current_ua = 0.05\n" in out
+    assert "off_out_mv = 30\n" in out
+    assert "off_out_pct = 2.5\n" in out
+    assert "run_swing_vpp = 1.4\n" in out
+
+
+@pytest.mark.parametrize("case", [None, "off_garbled.txt", "short_row.txt", "empty.txt"])
+def test_off_main_fails_on_a_missing_or_garbled_file(tmp_path, capsys, case):
+    if case:
+        shutil.copy(CASES / case, tmp_path / "off.txt")
+    assert post.main(["off", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert "measurement failed" in capsys.readouterr().err
+
+
+def test_off_main_fails_without_a_supply(tmp_path):
+    shutil.copy(CASES / "off_run.txt", tmp_path / "off.txt")
+    assert post.main(["off", "--dir", str(tmp_path), "--vdd", "nan"]) == 1
 
 
 # tuning bench

@@ -93,6 +93,12 @@ def peak_to_peak(time, signal, start, stop):
     return float(values.max() - values.min())
 
 
+def farthest(time, signal, start, stop, level=0.0):
+    """Largest distance of signal from level between start and stop, either side of it."""
+    _, values = window(time, signal, start, stop)
+    return float(np.max(np.abs(values - level)))
+
+
 def mean(time, signal, start, stop):
     """Time average by the trapezoid rule, for data on an uneven time step."""
     t, values = window(time, signal, start, stop)

@@ -78,6 +78,34 @@ def push_figures(low_table, high_table, low, high, start=30 * NS, cycles=20):
     }
 
 
+def off_figures(table, vdd, disable=20 * NS, window=100 * NS):
+    """Supply current and parked output level over the last window, tank swing before disable.
+
+    As in osc_figures, each figure is measured on its own and the failures are returned by name.
+    """
+    time = table["time"]
+    stop = time[-1]
+    start = stop - window
+    figures, failures = {}, []
+
+    def attempt(name, function):
+        try:
+            figures[name] = function()
+        except measure.MeasureError as error:
+            failures.append(f"{name}: {error}")
+
+    if start <= disable:
+        failures.append(f"window: the run ends at {stop / NS:g} ns, too early for a {window / NS:g} ns window after {disable / NS:g} ns")
+        return figures, failures
+    attempt("run_swing_vpp", lambda: measure.peak_to_peak(time, differential(table), disable - 5 * NS, disable))
+    attempt("off_current_ua", lambda: 1e6 * measure.mean(time, table["isupply"], start, stop))
+    attempt("off_out_mv", lambda: 1e3 * max(
+        measure.farthest(time, table[name], start, stop) for name in ("op", "on")))
+    if "off_out_mv" in figures:
+        figures["off_out_pct"] = 0.1 * figures["off_out_mv"] / vdd
+    return figures, failures
+
+
 def emit(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -85,19 +113,24 @@ def emit(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("osc", "startup", "push"))
+    parser.add_argument("bench", choices=("osc", "startup", "push", "off"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     args = parser.parse_args(argv)
     path = os.path.join(args.dir, f"{args.bench}.txt")
     try:
+        if args.bench in ("osc", "off") and not args.vdd > 0:
+            raise measure.MeasureError("no supply voltage: set SIGNOFF_VDD or --vdd")
         if args.bench == "osc":
-            if not args.vdd > 0:
-                raise measure.MeasureError("no supply voltage: set SIGNOFF_VDD or --vdd")
             table = measure.read_table(path, ["tp", "tn", "op", "on", "isupply", "dp", "dn"])
             figures, failures = osc_figures(table, args.vdd)
             for failure in failures:
                 print(f"osc: measurement failed: {failure}")
+        elif args.bench == "off":
+            table = measure.read_table(path, ["tp", "tn", "op", "on", "isupply"])
+            figures, failures = off_figures(table, args.vdd)
+            for failure in failures:
+                print(f"off: measurement failed: {failure}")
         elif args.bench == "startup":
             table = measure.read_table(path, ["tp", "tn"])
             figures = startup_figures(table, enable=5 * NS)

@@ -23,12 +23,14 @@ subcircuit on the kit's devices, and the whole circuit is simulated as transisto
 | vco_tail | ip/vco_tail.spice | vdd iref en ts vbp vss | schematic |
 | vco_varactor | ip/vco_varactor.spice | tp tn vtune vss | layout/vco_varactor.py |
 | vco_bank | ip/vco_bank.spice | tp tn b0 b1 b2 vdd vss | layout/vco_bank.py |
-| vco_buffer | ip/vco_buffer.spice | vdd ip in op on vss | schematic |
+| vco_buffer | ip/vco_buffer.spice | vdd en ip in op on vss | schematic |
 | vco_coil (lumped, 2 nH, Q 12) | ip/vco_coil.spice | tp tn | lumped model |
 | vco (top, with wire loads for the undrawn wiring) | ip/vco.spice | vdd vss iref en vtune b0 b1 b2 op on | |
 
 en high enables the VCO. Code b2:b0 = 0 gives the highest band, and a higher vtune gives a
-higher frequency. iref takes a 100 uA reference current sunk to ground.
+higher frequency. iref takes a 100 uA reference current sunk to ground. With en low the tail is
+off and op and on are parked at vss. The reference sink must then be off as well, because the
+tail's enable switch holds iref near vdd and would feed any current that still flows there.
 
 ## Results
 
@@ -92,7 +94,7 @@ project measures them again.
 | signoff/vco_bank.toml | analog | the same for the bank, with the top of the band at ss_hot |
 
 Each includes its copy of the locked limits (`signoff/*.limits.toml`). The benches are plain
-ngspice decks in `benches/` (osc, push, startup) and command benches in `vco24/`: tune, core_ac
+ngspice decks in `benches/` (osc, push, startup, off) and command benches in `vco24/`: tune, core_ac
 (alpha, drain-pair admittance and NMOS regions of the schematic core) and divider (the noise half
 of the model, with and without Cg). The measurements and the noise arithmetic in `vco24/` are
 tested by pytest in `tests/`. The extracted netlists that the configurations name come from
