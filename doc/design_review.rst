@@ -23,16 +23,18 @@ Findings of the first review
      - The paper's frequency equation (section 3.2) does not reduce to known cases, so a model
        built on it can't meet 0.5 %.
      - serious
-     - The model solves the half circuit written afresh with first-harmonic capacitances.
-     - Not built yet. The model's unit tests (Cg = 0, Ccpl very large, Cb = Cg = 0, the
-       2.354 GHz case) and the model_frequency row come with the model (pending: model).
+     - The model solves the half circuit written afresh with first-harmonic capacitances, and
+       adds the shift of the tank voltage's harmonics (Design failures, "Model frequency high
+       at cold corners").
+     - tests/test_halfcircuit.py (Cg = 0, Ccpl very large, Cb = Cg = 0, the 2.354 GHz case),
+       and the model_frequency row at every corner (model bench).
    * - F2
      - Equation (2) of the paper reads 3 dB optimistic.
      - serious
      - Hajimiri and Lee's form with 2 dw^2.
      - tests/test_noise.py: the tank case gives -127.6 dBc/Hz within 0.1 dB, and twice the density
-       or twice the kick charge moves it by 3 dB or 6 dB. The phase_noise row comes with the
-       model (pending: model).
+       or twice the kick charge moves it by 3 dB or 6 dB. The phase_noise row at every corner
+       (model bench).
    * - F3
      - t90 against the run's own final amplitude passes a dead core.
      - serious
@@ -135,7 +137,7 @@ Findings of the second reading
        tail device) to tail current and vbp by .noise at 1 MHz and multiplies it by the
        frequency sensitivity measured in its pilot run.
      - The divider bench's bias term at tt (R2: -117.5 dBc/Hz with Cg, -112.4 dBc/Hz without).
-       Every corner comes with the model (pending: model).
+       The model bench's bias term at every corner.
 
 Findings of the review of the first cut
 ---------------------------------------
@@ -175,16 +177,22 @@ no further review was held.
    * - R3
      - The tail's gate filter passes the reference noise at 1 MHz.
      - serious
-     - The divider bench refers the noise of the whole tail block to tail current and vbp by
-       .noise at 1 MHz and multiplies it by the frequency sensitivity measured in its pilot
-       run. The filter was not changed. The term is printed as "bias" among the shares.
-     - The divider bench's bias term at tt. Phase noise at every corner comes with the model
-       (pending: model).
+     - The divider and model benches refer the noise of the whole tail block to tail current
+       and vbp by .noise at 1 MHz and multiply it by the frequency sensitivity measured in
+       their pilot run. The term is printed as "bias" among the shares. The model showed it
+       missing phase_noise at ff_cold (-109.3 dBc/Hz), so the filter was left and the
+       reference, tail and vbp mirror went to L 0.3 um, which quarters the reference's
+       flicker density (Design failures, "Phase noise missed at ff_cold").
+     - Row phase_noise at every corner and phase_noise_typical at tt (model bench), and the
+       divider bench's bias term at tt.
    * - R4
      - The disabled VCO draws 0.8 mW, nearly all in the buffer.
      - minor
-     - Not built yet. The buffer's enable comes with the model and the datasheet.
-     - Not built yet (pending: buffer_enable).
+     - The buffer takes en. With en low a transmission gate opens each self-bias resistor,
+       an NMOS pulls each inverter gate low, so both outputs park low, and the off bench
+       switches its reference off together with en. The datasheet says that the reference's
+       source must be disabled with the VCO.
+     - Project rows off_current (at tt) and off_outputs (every corner), off bench.
    * - V1
      - A drawn core breaks every bench that names its insides or removes Cg with cg_side.
      - serious
@@ -207,8 +215,9 @@ no further review was held.
    * - V3
      - The off-current row can't pass while the reference flows.
      - serious
-     - Not built yet. It comes with the buffer's enable.
-     - Not built yet (pending: buffer_enable).
+     - The off bench switches its 100 uA reference sink off together with en, as the datasheet
+       asks of the reference's source.
+     - Project row off_current at tt (off bench).
    * - V4
      - The core without Cg still divided (alpha 0.72).
      - serious
@@ -222,6 +231,7 @@ no further review was held.
        tested, and the specification's own layout script would repeat the kit's deck.
      - minor
      - The layout fault (tests/faults/core_cross_cut.patch) has build = "make layout". The
-       first-harmonic test comes with the model. The kit's DRC deck that signoff runs holds
+       first-harmonic weight is tested with C(theta) = C0 + C2 cos 2 theta against peak and
+       crossing origins (tests/test_halfcircuit.py). The kit's DRC deck that signoff runs holds
        LU.b and the wide-metal rules, so no script of the project measures them again.
-     - The faults check of signoff/vco_core.toml (lvs). The model's tests (pending: model).
+     - The faults check of signoff/vco_core.toml (lvs). The model's tests in pytest.
