@@ -119,7 +119,31 @@ Performance
 Curves
 ------
 
-@@PLOTS@@
+The plots come from ``make datasheet-runs`` and ``make datasheet-plots RUN=D1`` on the circuits
+of @@D1COMMIT@@ (run D1, outside CI). The tuning curves step vtune through seven levels of every
+code at tt and at the band's two extreme corners, with the core, varactor and bank extracted.
+
+.. image:: datasheet_tuning.png
+
+Phase noise from the model at tt and at ff_cold, the worst corner at 1 MHz, with the core,
+varactor and bank extracted.
+
+.. image:: datasheet_noise.png
+
+The impulse sensitivity of the schematic core with and without Cg at tt (divider bench). The
+kicks on ts are about a thirtieth of the others in charge.
+
+.. image:: datasheet_isf.png
+
+Start-up from tank noise at tt, en rising at 5 ns, with the core, varactor and bank extracted.
+
+.. image:: datasheet_startup.png
+
+The drawn cells, from ``make plots``.
+
+.. image:: vco_core.png
+.. image:: vco_varactor.png
+.. image:: vco_bank.png
 
 Changes from the 180 nm original
 --------------------------------

@@ -171,6 +171,79 @@ same current the flicker density falls with the square of L. The cost is a gate 
 1.04 pF against 0.27 pF (.ac of the three mirror devices at tt, in a scratch deck), which only
 the reference current pulls down from vdd at enable, so start-up is slower.
 
+The model bench
+---------------
+The model bench runs at every corner on the netlist that signoff configures, so the core, the
+varactor and the bank are extracted. It shares its noise half with the divider bench. A pilot,
+a kicked and a reference transient of the whole VCO give dphi/dq on dp, gp, tp and ts and the
+sensitivities to tail current and vbp, and the schematic core's devices are frozen at the
+extracted core's node voltages for .noise, since the extracted netlist keeps no device that the
+bench could name. Only the labelled nets of the drawn core are probed.
+
+For the frequency the reference transient is also read at 32 points of one cycle near its end,
+on tp, tn, dp, dn, gp, gn, ts, vbp and the buffer's AC-coupled gates. At each point the core and
+the tank's blocks (varactor, bank, buffer and wire loads) are held at those voltages for .op
+and .ac at 2.44 GHz. Three copies of the core at each point, each driving one pair of nodes
+differentially, give the columns of its 3 x 3 admittance between tank, drain and PMOS gate.
+The first-harmonic average (1/pi) integral Y(theta) sin^2(theta) dtheta, with theta from the
+tank voltage's peak, turns them into the half circuit of vco24/halfcircuit.py. Its drain row's
+non-reciprocal part is the transconductance, scaled by k, and the frequency and k come out
+together where the determinant vanishes. The tank voltage's harmonics at the same 32 points then
+lower that frequency by 1/2 sum (n^2 - 1) (V_n/V_1)^2, which the first harmonic leaves out
+(Design failures, "Model frequency high at cold corners").
+
+The runs of the longer tail mirror, before the buffer's enable, gave these figures
+(``signoff sim signoff/vco.toml model --corner CORNER``). ff_cold was run before the harmonic
+shift was added, and its error with the shift is from the same run's cycle points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transient (GHz)
+     - First harmonic (GHz)
+     - Harmonic shift (%)
+     - Error, magnitude (%)
+     - Phase noise at 1 MHz (dBc/Hz)
+   * - tt
+     - 2.4079
+     - 2.4084
+     - -0.069
+     - 0.049
+     - -121.3
+   * - ss_hot
+     - 2.3257
+     - 2.3223
+     - -0.013
+     - 0.161
+     - -118.0
+   * - ss_cold
+     - 2.3320
+     - 2.3354
+     - -0.096
+     - 0.052
+     - -123.7
+   * - ff_cold
+     - 2.4862
+     - 2.4989
+     - -0.217
+     - 0.293
+     - -113.2
+   * - ff_cold_wcs
+     - 2.3188
+     - 2.3287
+     - -0.188
+     - 0.237
+     - -114.3
+   * - ss_cold_bcs
+     - 2.5015
+     - 2.5071
+     - -0.128
+     - 0.097
+     - -121.0
+
+A bench run takes about 6 CPU minutes a corner, two ngspice processes at a time.
+
 Tuning
 ------
 The bank has binary units of two 156 fF MIMs and a 60 um NMOS switch each (two halves of three
@@ -399,8 +472,12 @@ These budgets of the plan are missed. None is a row of the specification.
 - ts reaches 0.894 V at ss_cold against at most 0.88 V, which leaves the tail 0.19 V, because
   the 2.5 mA tail needs more PMOS Vsg (core_ac of R2).
 - vbp is 0.13 to 0.17 V against 0.2 to 0.35 V. A higher vbp raises ts further at ss_cold.
-- The tail's gate filter corner was about 70 MHz in the first cut and is lower only by the
-  larger tail device now, so the reference's noise at 1 MHz reaches the tail current
-  unfiltered. It is the largest term of the divider bench.
-- The buffer's input capacitance moves by 8 fF/V of vdd (differential), about 4.6 MHz/V against
-  a 4 MHz/V share, from the first cut's buffer bench. The pushing row is met with margin.
+- The tail's gate filter corner is far above 1 MHz, so the reference's noise at 1 MHz reaches
+  the tail current unfiltered. The longer mirror devices lowered that noise, but the bias term
+  is still the largest single term of the model at every corner, from -6.5 dB of the total at
+  tt to -0.6 dB at ff_cold (model runs of the longer mirror, before the buffer's enable).
+- The tail gate no longer settles within 10 ns of enable, since only the reference current
+  pulls its 1.04 pF down from vdd. Start-up still meets its row.
+- The buffer's own pushing is 4.14 MHz/V at tt against a 4 MHz/V share (push deck with only the
+  buffer's supply moved from 1.14 V to 1.26 V, in a scratch copy, with the enable in place). It
+  was 4.42 MHz/V before the enable. The pushing row is met with margin.

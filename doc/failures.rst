@@ -329,3 +329,13 @@ directory: /tmp/via_stack_code_pre.py". The kit's PCell library writes its prepr
 code to fixed names in the temporary folder and deletes them after loading, so two KLayout runs
 at once delete each other's files. The Makefile now gives KLayout a temporary folder under
 build/.
+
+Off current 12 uA from the reference's 100 kOhm
+-----------------------------------------------
+The first off bench drew 11.8 uA from vdd with en low at tt, against at most 1 uA. It switched
+the 100 uA sink off with en but kept the sink's 100 kOhm beside it, and with en low the tail's
+enable switch holds iref about 20 mV below vdd through the gate filter, so the resistor drew
+1.18 V / 100 kOhm. A probe run showed the buffer itself parked (first gate low, op at 0.05 uV).
+The bench now switches the sink's 100 kOhm off together with the sink, as a reference source
+that is disabled with the VCO would be, and gives 0.055 uA at tt (``signoff sim
+signoff/vco.toml off --corner tt``).

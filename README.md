@@ -95,9 +95,10 @@ project measures them again.
 
 Each includes its copy of the locked limits (`signoff/*.limits.toml`). The benches are plain
 ngspice decks in `benches/` (osc, push, startup, off) and command benches in `vco24/`: tune, core_ac
-(alpha, drain-pair admittance and NMOS regions of the schematic core) and divider (the noise half
-of the model, with and without Cg). The measurements and the noise arithmetic in `vco24/` are
-tested by pytest in `tests/`. The extracted netlists that the configurations name come from
+(alpha, drain-pair admittance and NMOS regions of the schematic core), divider (the noise half
+of the model, with and without Cg, on the schematic core) and model (the model's frequency and
+phase noise on the configured netlist at every corner). The measurements, the noise arithmetic
+and the half circuit in `vco24/` are tested by pytest in `tests/`. The extracted netlists that the configurations name come from
 `make layout extract`: Magic's extraction of the core and the bank through `signoff extract`
 (`design/extract.toml`) with their parallel fingers merged by `layout/merge_fingers.py`, and the
 varactor's own netlist from `layout/vco_varactor_extract.py`, since Magic can't extract the
@@ -120,7 +121,9 @@ matplotlib (`doc/requirements.txt`), which CI does not install.
 | `make mismatch` | 30 fixed-seed samples of osc, startup, push and core_ac at tt and 10 of tune at ss_hot (`design/mismatch.toml`), outside CI |
 | `make divider-checks` | the divider bench with kicks of half size and of the other sign, and with 32 phases on a 1 ps step, against the base run, outside CI |
 | `make curves` | the tune bench with seven vtune levels (`TUNE_LEVELS=7`) at tt, ss_hot and ff_cold into build/curves/CORNER, each with its tune_curve.csv, outside CI |
-| `make datasheet-plots RUN=R3` | the datasheet PNGs in `doc/` from `make curves`, a startup run in build/startup, and optionally `ISF=` a divider run folder and `NOISE=` the model's JSON of each corner, outside CI |
+| `make noise-curves` | the model bench with its phase noise from 10 kHz to 10 MHz (`MODEL_CURVE=1`) at tt and ff_cold into build/noise/CORNER, outside CI |
+| `make datasheet-runs` | `make curves` and `make noise-curves`, then a startup run and a divider run at tt, outside CI |
+| `make datasheet-plots RUN=NAME` | the datasheet PNGs in `doc/` from the runs of `make datasheet-runs`, with matplotlib |
 
 `.ci/run` installs what it uses and calls `make test`. It fails unless every configuration ends
 in SIGNOFF PASS or SIGNOFF OPEN.
