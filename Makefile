@@ -26,7 +26,7 @@ layout:
 	@for script in $(SCRIPTS); do $(KLAYOUT) -r $$script || exit 1; done
 	$(PYTHON) layout/vco_varactor_extract.py
 
-# Magic's extraction of the core, matched by signoff, with the parallel fingers merged
+# Magic's extraction of the core and the bank, matched by signoff, with the parallel fingers merged
 extract:
 	@for cell in $(MERGED); do \
 	  signoff extract design/extract.toml $$cell && \

@@ -11,7 +11,11 @@ buffer on each side drives 50 fF. The coil is a lumped 2 nH model with Q of 12 a
 outside the drawn cells.
 
 Every figure below names its run and says whether it comes from the model, the schematic or an
-extracted layout. @@RUNS@@
+extracted layout. R3 is ``.ci/run`` on a clean clone of commit 79f20dc, which runs
+``signoff run`` on every configuration of ``signoff/``. In R3 the core, the varactor and the
+bank are drawn and extracted (capacitance only) in every row marked "extracted", while the tail,
+the buffer and the coil stay schematic. D1 is the set of runs behind the curves, made outside CI
+on the same circuits.
 
 Block diagram
 -------------
@@ -33,8 +37,8 @@ Block diagram
      - Contents
      - View
    * - vco_core
-     - NMOS pair 64 um, PMOS pair 80 um (L 0.13 um), Ccpl 3 pF, Rdc 94 Ohm, Cb 1.35 pF, Cg
-       76 fF, PMOS gate resistors 1.5 kOhm
+     - NMOS pair 64 um, PMOS pair 80 um (L 0.13 um), Ccpl 3 pF, Rdc 94 Ohm, Cb 1.35 pF, Cg of
+       two 38 fF MIMs between the PMOS gates, PMOS gate resistors 1.5 kOhm
      - drawn and extracted
    * - vco_varactor
      - three svaricaps, 6.8 um by 0.8 um, 10 fingers
@@ -114,13 +118,146 @@ ss_cold_bcs (ss MOS, 1.08 V, -40 C, bcs passives).
 Performance
 -----------
 
-@@TABLE@@
+Worst value of each row over the six corners in run R3. "extracted" means the whole VCO with the
+core, the varactor and the bank extracted. The last three rows come from the analog
+configurations, each with only its own cell extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Source
+   * - Lowest frequency, code 7, vtune 0.2 V
+     - at most 2.40 GHz
+     - 2.382 GHz
+     - ss_cold_bcs
+     - extracted
+   * - Highest frequency, code 0, vtune vdd - 0.2 V
+     - at least 2.48 GHz
+     - 2.498 GHz
+     - ss_hot
+     - extracted
+   * - Least overlap of adjacent codes
+     - at least 0 MHz
+     - 16.7 MHz
+     - ss_hot
+     - extracted
+   * - Phase noise at 1 MHz
+     - at most -112 dBc/Hz
+     - -113.3 dBc/Hz
+     - ff_cold
+     - model, extracted
+   * - Phase noise at 1 MHz at tt (stretch)
+     - at most -118 dBc/Hz
+     - -121.5 dBc/Hz
+     - tt
+     - model, extracted
+   * - Model frequency against the transient
+     - at most 0.5 %
+     - 0.29 %
+     - ff_cold
+     - model, extracted
+   * - Divider benefit, core without Cg less core with it
+     - at least 2 dB
+     - 3.51 dB
+     - tt
+     - model, schematic core
+   * - Supply pushing, 1.14 to 1.26 V
+     - at most 40 MHz/V
+     - 10.6 MHz/V
+     - ff_cold
+     - extracted
+   * - Start-up t90 from enable, reference present
+     - at most 50 ns
+     - 46.0 ns
+     - ss_hot
+     - extracted
+   * - Start-up swing, last 100 ns
+     - at least 0.8 Vpp
+     - 1.32 Vpp
+     - ss_hot
+     - extracted
+   * - Envelope ripple, last 100 ns
+     - at most 5 %
+     - 0.09 %
+     - ss_hot
+     - extracted
+   * - Core differential swing
+     - at least 0.8 Vpp
+     - 1.32 Vpp
+     - ss_hot
+     - extracted
+   * - Power with buffer and reference
+     - at most 8.5 mW
+     - 4.28 mW
+     - tt
+     - extracted
+   * - Frequency at code 4, vtune 0.6 V, 8 mismatch samples
+     - 2.40 to 2.48 GHz
+     - 2.4063 to 2.4073 GHz
+     - tt
+     - extracted
+   * - Buffer output swing, each side
+     - at least 90 % of vdd
+     - 103.3 %
+     - ff_cold_wcs
+     - extracted
+   * - Supply current with en low, reference off (project row)
+     - at most 1 uA
+     - 0.057 uA
+     - tt
+     - extracted
+   * - Outputs with en low, farther from vss (project row)
+     - at most 10 % of vdd
+     - 7.7e-6 %
+     - ss_hot
+     - extracted
+   * - NMOS Vdsat - Vds at its crossing (project row)
+     - at least 0 mV
+     - -384 mV, missed
+     - ss_cold
+     - schematic core
+   * - Drain-pair conductance, 1 MHz to 1 GHz (project row)
+     - at least 0 mS
+     - 2.23 mS
+     - ff_cold_wcs
+     - schematic core
+   * - The same with the divider removed (project row)
+     - at least 0 mS
+     - 1.86 mS
+     - ff_cold_wcs
+     - schematic core
+   * - Core swing, only the core extracted
+     - at least 0.8 Vpp
+     - 1.36 Vpp
+     - ss_hot
+     - core extracted
+   * - Least overlap, only the varactor extracted
+     - at least 0 MHz
+     - 15.4 MHz
+     - ss_hot
+     - varactor extracted
+   * - Highest frequency, only the bank extracted
+     - at least 2.48 GHz
+     - 2.551 GHz
+     - ss_hot
+     - bank extracted
+
+The NMOS triode row is the only one missed. Three recorded attempts on the first cut could not
+put the NMOS in triode at the crossings at every corner without losing the swing at ss_hot.
+
+At tt the VCO runs at 2.407 GHz at code 4 and vtune 0.6 V with 1.62 Vpp across the tank, and
+the band spans 2.285 to 2.589 GHz over the eight codes (R3). With en low the outputs sit at vss
+and the supply draws 0.057 uA at tt, falling slowly still at the end of the 1 us off bench.
 
 Curves
 ------
 
 The plots come from ``make datasheet-runs`` and ``make datasheet-plots RUN=D1`` on the circuits
-of @@D1COMMIT@@ (run D1, outside CI). The tuning curves step vtune through seven levels of every
+of commit 1926de1 (run D1, outside CI), the same as those of R3. The tuning curves step vtune through seven levels of every
 code at tt and at the band's two extreme corners, with the core, varactor and bank extracted.
 
 .. image:: datasheet_tuning.png
@@ -154,11 +291,11 @@ than the same oscillator without the divider. VCO24 keeps the topology and chang
 
 - Devices and supply. The core uses the 1.2 V sg13_lv devices at L 0.13 um, from 1.08 to
   1.32 V. The tank common mode is one NMOS Vgs above ground and the tail takes its Vsd from the
-  rest, so the swing is set by headroom at ss_hot (@@SWING@@). The NMOS pair is 64 um and the
+  rest, so the swing is set by headroom at ss_hot (1.32 Vpp at ss_hot in R3, against 1.62 Vpp at tt). The NMOS pair is 64 um and the
   PMOS pair 80 um. The band is 2.7 times the original's frequency, so the coil is 2 nH with Q
-  of 12 and the tank holds about 4.3 pF in the half circuit at tt (@@TANKRUN@@).
+  of 12 and the tank holds about 4.3 pF in the half circuit at tt (model bench of R3).
 - Divider ratio. alpha, taken as the .ac ratio v(gp)/v(dn) at the running point, is
-  @@ALPHA@@ with Cg and @@ALPHANODIV@@ with Cg removed (core_ac at tt, schematic core). The
+  0.817 with Cg and 0.903 with Cg removed (core_ac at tt in R3, schematic core). The
   first cut's 0.4 pF Cb gave the core without Cg an alpha of only 0.72, so it still divided and
   was no fair reference. Cb went to 1.35 pF, which makes the reference a plain core, and Cg
   stayed at two 38 fF MIMs because larger Cg lost more swing than it gained (Design failures,
@@ -168,12 +305,12 @@ than the same oscillator without the divider. VCO24 keeps the topology and chang
   reached the tank. It went to 3 pF (22 Ohm at 2.44 GHz), with the NMOS widened from 48 um to
   64 um, and Rdc of 94 Ohm across it carries the drains' DC and keeps the slow mode of the PMOS
   pair through Cb damped at ff_cold_wcs.
-- The divider's effect. At tt the divider bench gives @@PNWITH@@ dBc/Hz with the divider and
-  @@PNWITHOUT@@ dBc/Hz without it, at equal tail current and vbp, a gain of @@GAIN@@ dB
-  (@@DIVRUN@@, schematic core). Most of it comes from the lower frequency sensitivity of the
-  divided core to its bias (tail current and vbp), not from the core's own devices, whose noise
-  gains less than 1 dB. The paper's mechanism does not occur here: both NMOS stay saturated at
-  the crossings, with Vdsat - Vds of @@TRIODETT@@ mV at tt and @@TRIODEWORST@@ (core_ac,
+- The divider's effect. At tt the divider bench gives -118.6 dBc/Hz with the divider and
+  -115.1 dBc/Hz without it, at equal tail current and vbp, a gain of 3.51 dB
+  (divider bench of R3, schematic core). Most of it comes from the lower frequency sensitivity of the
+  divided core to its bias (tail current and vbp), whose term gains 4.7 dB, while the noise of
+  the core's own devices gains 1.4 dB and the coil's nothing (shares of the same run). The paper's mechanism does not occur here: both NMOS stay saturated at
+  the crossings, with Vdsat - Vds of -294 mV at tt and -384 mV at ss_cold (core_ac of R3,
   schematic core), so the row that asks for triode there stays unmet.
 - Tail mirror. The reference, tail and vbp mirror devices use L 0.3 um, because the reference's
   flicker noise, copied 24 times into the tail, set the phase noise at ff_cold.

@@ -2,13 +2,15 @@ VCO24 design note
 =================
 
 This note explains VCO24 as built, at the typical corner first and then over corners. Figures
-name their run. R2 is the README's run, ``.ci/run`` on a clean clone, which runs ``signoff run``
-on every configuration, and ``core_ac tt`` means ``signoff sim signoff/vco.toml core_ac --corner
-tt`` on the same circuits. The records of crossings, mismatch and divider checks were made once,
-outside CI, on the circuits of R2. In R2 the core, the
-varactor and the bank are drawn and extracted, while the tail, the buffer and the coil stay
-schematic. The core_ac and divider benches build the core's schematic themselves, so their
-figures are schematic whatever is drawn.
+name their run. R3 is the README's run, ``.ci/run`` on a clean clone, which runs ``signoff run``
+on every configuration. R2 is the same on the circuits before two later changes, the tail
+mirror's longer channel and the buffer's enable, and ``core_ac tt`` means ``signoff sim
+signoff/vco.toml core_ac --corner tt`` on the circuits of the run that is named. The records of
+crossings, mismatch and divider checks were made once, outside CI, on the circuits of R2 and
+were not run again after those two changes. In both runs the core, the varactor and the bank
+are drawn and extracted, while the tail, the buffer and the coil stay schematic. The core_ac
+and divider benches build the core's schematic themselves, so their figures are schematic
+whatever is drawn.
 
 Operation
 ---------
@@ -113,6 +115,11 @@ well below 4 dB. The mean dphi/dq at ts agrees with the tail-current sensitivity
 measures (-2.5e10 against -1.9e10 rad/C with Cg, -4.3e10 against -3.8e10 rad/C without), which
 checks the ts kicks. The attempts that led here, and two flaws of the bench found on the way,
 are in Design failures ("Divider cost phase noise", "MOS noise weighted at the gate").
+
+The longer tail mirror (Design failures, "Phase noise missed at ff_cold") made the bias term
+smaller for both cores. In R3 the core with the divider gives -118.6 dBc/Hz and the core without
+it -115.1 dBc/Hz, so pn_gain_db is 3.51 dB. The bias term gains 4.7 dB from the divider, the
+core's own devices 1.4 dB together, and the coil nothing.
 
 ``make divider-checks`` runs the same bench with kicks of 0.5 %, of the other sign, and with 32
 phases on a 1 ps step, against the base run. Its record is in the table below.
@@ -242,7 +249,7 @@ shift was added, and its error with the shift is from the same run's cycle point
      - 0.097
      - -121.0
 
-A bench run takes about 6 CPU minutes a corner, two ngspice processes at a time.
+A bench run takes about 6 CPU minutes a corner (5.7 at tt), two ngspice processes at a time.
 
 Tuning
 ------
@@ -280,6 +287,8 @@ Pushing is 5.2 MHz/V at tt and 12.1 MHz/V at ff_cold (R2), within the 20 MHz/V b
 from tank noise reaches 90 % of its final swing in 26.1 ns at tt and 38.2 ns at ss_hot (R2).
 At ss_hot most of that is bias settling, because the Cb pair couples the tank's rise at enable
 into the PMOS gates (Design failures, "Start-up pulled below ground by its own noise source").
+The longer tail mirror added the slew of its larger gate, and in R3 t90 is 46.0 ns at ss_hot,
+while pushing is 10.6 MHz/V at ff_cold.
 
 Layout
 ------

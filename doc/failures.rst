@@ -339,3 +339,10 @@ enable switch holds iref about 20 mV below vdd through the gate filter, so the r
 The bench now switches the sink's 100 kOhm off together with the sink, as a reference source
 that is disabled with the VCO would be, and gives 0.055 uA at tt (``signoff sim
 signoff/vco.toml off --corner tt``).
+
+Phase-noise curve lost its white point
+--------------------------------------
+The first ``make noise-curves`` stopped at tt with "no value o0_xmn1_w in the log". For a sweep
+of offsets the bench took the white density in a .noise of one point, and ngspice returns a
+one-point result as a scalar that its index s[0] can't read. The white point is now the first
+of a two-point sweep, as in the bench's single-offset case, and a test checks both forms.

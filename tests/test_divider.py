@@ -94,3 +94,17 @@ def test_the_small_ts_kicks_come_first_in_a_stretch_of_their_own():
     assert nodes[:divider.PHASES] == ["ts"] * divider.PHASES
     assert "ts" not in nodes[divider.PHASES:]
     assert nodes[divider.PHASES:divider.PHASES + 3] == ["dp", "gp", "tp"]
+
+
+def test_noise_lines_of_a_sweep_echo_every_offset_and_the_white_point():
+    lines = divider.noise_lines("o", "o", (1e4, 1e7, 4), white_at=2.4e9)
+    analyses = [line for line in lines if line.startswith("noise ")]
+    assert analyses == ["noise v(o) vdum dec 4 10000 1e+07", "noise v(o) vdum lin 2 2.4e+09 2.4024e+09"]
+    echoed = [line.split()[2] for line in lines if line.startswith("echo")]
+    assert echoed == [f"o_{i}" for i in range(13)] + ["o_w"]
+
+
+def test_noise_lines_of_one_offset_take_the_white_point_second():
+    lines = divider.noise_lines("o", "o", 1e6, white_at=2.4e9)
+    assert lines[0] == "noise v(o) vdum lin 2 1e+06 2.4e+09"
+    assert [line.split()[2] for line in lines if line.startswith("echo")] == ["o_0", "o_w"]

@@ -231,7 +231,8 @@ def noise_lines(node, label, sweep, white_at=None):
         start, stop, per_decade = sweep
         commands = [(f"dec {per_decade} {start:g} {stop:g}", [str(i) for i in range(len(offsets_of(sweep)))])]
         if white_at:
-            commands.append((f"lin 1 {white_at:.6g} {white_at:.6g}", ["w"]))
+            # a sweep of one point gives a scalar that ngspice can't index, so take two
+            commands.append((f"lin 2 {white_at:.6g} {1.001 * white_at:.6g}", ["w", None]))
     lines = []
     for command, names in commands:
         lines += [f"noise v({node}) vdum {command}", "let s = noise1.onoise_spectrum"]

@@ -34,49 +34,62 @@ tail's enable switch holds iref near vdd and would feed any current that still f
 
 ## Results
 
-All figures come from run R2, `.ci/run` on a clean clone of this tree (2026-12-25), which runs
-`signoff run` on the four configurations of `signoff/`. In the models configuration `signoff/vco.toml` the core, the varactor and the
-bank are drawn and extracted (capacitance only), and the tail, the buffer and the coil stay
-schematic. signoff prints such a mixed netlist as "schematic", so the Source column below says
-which leaves were extracted. The rows hold at the four corners of the specification (tt,
-ss_hot, ss_cold, ff_cold) and at two crossings found on the way: fast MOS at -40 C and 1.32 V
-with wcs passives (ff_cold_wcs), and slow MOS at -40 C and 1.08 V with bcs passives
-(ss_cold_bcs). The phase-noise model is not built, so phase_noise and model_frequency stay open
-in `signoff/pending`, and so does the NMOS triode row, which is missed.
+All figures come from run R3, `.ci/run` on a clean clone of commit 79f20dc with an empty HOME
+(2026-12-25), which runs `signoff run` on the four configurations of `signoff/`. Later commits
+changed documents and one row's reason only. In the models configuration `signoff/vco.toml` the
+core, the varactor and the bank are drawn and extracted (capacitance only), and the tail, the
+buffer and the coil stay schematic. signoff prints such a mixed netlist as "schematic", so the
+Source column below says which leaves were extracted. The rows hold at the four corners of the
+specification (tt, ss_hot, ss_cold, ff_cold) and at two crossings found on the way: fast MOS at
+-40 C and 1.32 V with wcs passives (ff_cold_wcs), and slow MOS at -40 C and 1.08 V with bcs
+passives (ss_cold_bcs). Every row is met except the NMOS triode row, which stays open in
+`signoff/pending`. The [datasheet](doc/datasheet.rst) gives the same table with the pins,
+operating conditions, curves and the changes from the 180 nm original.
 
 | Figure | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| Lowest frequency, code 7, vtune 0.2 V | at most 2.40 GHz | 2.383 GHz | ss_cold_bcs | core, varactor, bank extracted |
-| Highest frequency, code 0, vtune vdd - 0.2 V | at least 2.48 GHz | 2.500 GHz | ss_hot | core, varactor, bank extracted |
-| Least overlap of adjacent codes | at least 0 MHz | 16.8 MHz | ss_hot | core, varactor, bank extracted |
-| Supply pushing, 1.14 to 1.26 V | at most 40 MHz/V | 12.1 MHz/V | ff_cold | core, varactor, bank extracted |
-| Start-up t90 from enable | at most 50 ns | 38.2 ns | ss_hot | core, varactor, bank extracted |
-| Start-up swing, last 100 ns | at least 0.8 Vpp | 1.30 Vpp | ss_hot | core, varactor, bank extracted |
-| Envelope ripple, last 100 ns | at most 5 % | 0.08 % | ss_hot | core, varactor, bank extracted |
-| Core differential swing | at least 0.8 Vpp | 1.30 Vpp | ss_hot | core, varactor, bank extracted |
-| Power with buffer and reference | at most 8.5 mW | 4.23 mW | tt | core, varactor, bank extracted |
-| Frequency at code 4, vtune 0.6 V, 8 mismatch samples | 2.40 to 2.48 GHz | 2.4077 to 2.4087 GHz | tt | core, varactor, bank extracted |
+| Lowest frequency, code 7, vtune 0.2 V | at most 2.40 GHz | 2.382 GHz | ss_cold_bcs | core, varactor, bank extracted |
+| Highest frequency, code 0, vtune vdd - 0.2 V | at least 2.48 GHz | 2.498 GHz | ss_hot | core, varactor, bank extracted |
+| Least overlap of adjacent codes | at least 0 MHz | 16.7 MHz | ss_hot | core, varactor, bank extracted |
+| Phase noise at 1 MHz, worst corner | at most -112 dBc/Hz | -113.3 dBc/Hz | ff_cold | model on the core, varactor and bank extracted |
+| Phase noise at 1 MHz, tt (stretch) | at most -118 dBc/Hz | -121.5 dBc/Hz | tt | model on the core, varactor and bank extracted |
+| Model frequency error against the transient | at most 0.5 % | 0.29 % | ff_cold | model against the same extracted netlist |
+| Divider benefit at tt (core without Cg less core with it) | at least 2 dB | 3.51 dB (-115.1 against -118.6 dBc/Hz) | tt | model on the schematic core, varactor and bank extracted |
+| Supply pushing, 1.14 to 1.26 V | at most 40 MHz/V | 10.6 MHz/V | ff_cold | core, varactor, bank extracted |
+| Start-up t90 from enable | at most 50 ns | 46.0 ns | ss_hot | core, varactor, bank extracted |
+| Start-up swing, last 100 ns | at least 0.8 Vpp | 1.32 Vpp | ss_hot | core, varactor, bank extracted |
+| Envelope ripple, last 100 ns | at most 5 % | 0.09 % | ss_hot | core, varactor, bank extracted |
+| Core differential swing | at least 0.8 Vpp | 1.32 Vpp | ss_hot | core, varactor, bank extracted |
+| Power with buffer and reference | at most 8.5 mW | 4.28 mW | tt | core, varactor, bank extracted |
+| Frequency at code 4, vtune 0.6 V, 8 mismatch samples | 2.40 to 2.48 GHz | 2.4063 to 2.4073 GHz | tt | core, varactor, bank extracted |
 | Buffer output swing, each side | at least 90 % of vdd | 103.3 % | ff_cold_wcs | core, varactor, bank extracted |
-| Divider benefit at tt (core without Cg less core with it) | at least 2 dB | 4.34 dB (-111.9 against -116.3 dBc/Hz) | tt | model on the schematic core, varactor and bank extracted |
-| NMOS Vdsat - Vds at its crossing (project row) | at least 0 mV | -382 mV, missed | ss_cold | schematic core |
-| Drain-pair conductance, 1 MHz to 1 GHz (project row) | at least 0 mS | 2.20 mS | ff_cold_wcs | schematic core |
-| The same with the divider removed (project row) | at least 0 mS | 1.83 mS | ff_cold_wcs | schematic core |
-| Core swing at ss_hot, only the core extracted (vco_core.toml) | at least 0.8 Vpp | 1.34 Vpp | ss_hot | core extracted |
-| Least overlap at ss_hot, only the varactor extracted (vco_varactor.toml) | at least 0 MHz | 15.6 MHz | ss_hot | varactor extracted |
-| Highest frequency at ss_hot, only the bank extracted (vco_bank.toml) | at least 2.48 GHz | 2.553 GHz | ss_hot | bank extracted |
-| Phase noise at 1 MHz, worst corner | at most -112 dBc/Hz | not built | | model |
-| Phase noise at 1 MHz, tt (stretch) | at most -118 dBc/Hz | not built | | model |
-| Model frequency error | at most 0.5 % | not built | | model |
+| Supply current with en low, reference off (project row) | at most 1 uA | 0.057 uA | tt | core, varactor, bank extracted |
+| Outputs with en low, farther from vss (project row) | at most 10 % of vdd | 7.7e-6 % | ss_hot | core, varactor, bank extracted |
+| NMOS Vdsat - Vds at its crossing (project row) | at least 0 mV | -384 mV, missed | ss_cold | schematic core |
+| Drain-pair conductance, 1 MHz to 1 GHz (project row) | at least 0 mS | 2.23 mS | ff_cold_wcs | schematic core |
+| The same with the divider removed (project row) | at least 0 mS | 1.86 mS | ff_cold_wcs | schematic core |
+| Core swing at ss_hot, only the core extracted (vco_core.toml) | at least 0.8 Vpp | 1.36 Vpp | ss_hot | core extracted |
+| Least overlap at ss_hot, only the varactor extracted (vco_varactor.toml) | at least 0 MHz | 15.4 MHz | ss_hot | varactor extracted |
+| Highest frequency at ss_hot, only the bank extracted (vco_bank.toml) | at least 2.48 GHz | 2.551 GHz | ss_hot | bank extracted |
 
-The three analog configurations passed DRC with zero errors and matched LVS in R2, and the two
+The three analog configurations passed DRC with zero errors and matched LVS in R3, and the two
 planted faults of the models configuration and the layout fault of the core were caught. At tt
-the core takes 2.50 mA, ts sits at 0.80 V, vbp at 0.15 V and the tank common mode at 0.58 V at
-the operating point, and alpha is 0.817 with Cg and 0.903 without (core_ac bench of R2). Most of
+the core takes 2.53 mA, ts sits at 0.80 V, vbp at 0.15 V and the tank common mode at 0.58 V at
+the operating point, and alpha is 0.817 with Cg and 0.903 without (core_ac bench of R3). Most of
 the divider's benefit comes from the core's lower frequency sensitivity to the tail's bias noise,
 not from its own devices, which the design note explains. The documents in `doc/` go further:
-the VCO24 design note explains the sizes, the layout and the divider bench, the Design review
-table covers each finding of the reviews, and Design failures keeps each failure met on the way
-with its cause and fix.
+the datasheet, the VCO24 design note on the sizes, the layout, the divider and model benches,
+the Design review table with each finding of the reviews, and Design failures with each failure
+met on the way, its cause and fix.
+
+`signoff run signoff/vco.toml --release`, run once on the same circuits (commit 1926de1), ended in
+
+```
+SIGNOFF FAIL vco (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+because a release allows no open row, and the NMOS triode row is still missed. Every other row
+passed in that run.
 
 ## Sign-off
 
@@ -130,29 +143,30 @@ in SIGNOFF PASS or SIGNOFF OPEN.
 
 ## Run times
 
-`.ci/run` on a clean clone of this tree beside `../shared`, with an empty HOME and CI=true
-(run R2, on commit 974d695), took 26 min 40 s on 8 cores and 117 CPU minutes (user time of the
-whole run, from `/usr/bin/time`), and ended in SIGNOFF OPEN for `signoff/vco.toml` and SIGNOFF PASS for the
-three analog configurations. The table splits that run by bench. Its minutes are the wall time
-of each run folder times the ngspice processes that the run keeps busy (two for tune and
-divider), so they overstate the CPU where the runs shared the cores, and add up to more than
-the measured 117 minutes. On a machine of 2 cores the same 117 CPU minutes take about an hour.
+`.ci/run` on a clean clone of commit 79f20dc beside `../shared`, with an empty HOME and CI=true
+(run R3), took 32 min 58 s on 8 cores and 151 CPU minutes (user and system time of the whole
+run, from `/usr/bin/time`), and ended in SIGNOFF OPEN for `signoff/vco.toml` and SIGNOFF PASS
+for the three analog configurations. On a machine of 2 cores the same CPU minutes take about 80
+minutes, inside CI's 120. The table splits that run by bench. Its minutes are the wall time of
+each run folder times the ngspice processes that the run keeps busy (two for tune, divider and
+model), so they overstate the CPU where the runs shared the cores, and add up to more than the
+measured 151 minutes. A single model run at tt during design (`signoff sim signoff/vco.toml model --corner tt`,
+with a few other single-process runs on the machine) took 5.7 CPU minutes and 3.5 minutes of
+wall time.
 
 | Configuration | Bench | Corners | Samples | Faults | Minutes |
 |---|---|---|---|---|---|
-| signoff/vco.toml | tune | 6 | | | 104 |
-| signoff/vco.toml | divider | tt | | | 22.7 |
-| signoff/vco.toml | divider | tt | | divider slip | 11.8 |
-| signoff/vco.toml | push | 6 | | | 8.9 |
-| signoff/vco.toml | osc | 6 | 8 at tt | | 5.8 |
+| signoff/vco.toml | tune | 6 | | | 108 |
+| signoff/vco.toml | model | 6 | | | 88 |
+| signoff/vco.toml | divider | tt | | | 17.0 |
+| signoff/vco.toml | divider | tt | | divider slip | 12.8 |
+| signoff/vco.toml | startup | 6 | | | 7.8 |
+| signoff/vco.toml | push | 6 | | | 6.4 |
+| signoff/vco.toml | osc | 6 | 8 at tt | | 6.4 |
+| signoff/vco.toml | core_ac | 6 | | | 2.1 |
 | signoff/vco.toml | osc | 6 | | tail enable sense | 1.6 |
-| signoff/vco.toml | startup | 6 | | | 5.2 |
-| signoff/vco.toml | core_ac | 6 | | | 2.4 |
-| signoff/vco_varactor.toml | tune | ss_hot | | | 8.6 |
-| signoff/vco_bank.toml | tune | ss_hot | | | 7.9 |
+| signoff/vco.toml | off | 6 | | | 1.2 |
+| signoff/vco_varactor.toml | tune | ss_hot | | | 8.2 |
+| signoff/vco_bank.toml | tune | ss_hot | | | 7.4 |
 | signoff/vco_core.toml | osc | ss_hot | | | 0.3 |
 | all four | DRC, LVS, extraction | | | core cross-coupling cut | under 1 |
-
-Single runs at tt made with `signoff sim` during design, while other runs shared the machine,
-took 30 s (osc, `make sim`), 38 s (push) and 26 s (core_ac) of wall time, and the divider bench
-about 4 min of wall time on its two processes.
