@@ -485,8 +485,10 @@ These budgets of the plan are missed. None is a row of the specification.
   the tail current unfiltered. The longer mirror devices lowered that noise, but the bias term
   is still the largest single term of the model at every corner, from -6.5 dB of the total at
   tt to -0.6 dB at ff_cold (model runs of the longer mirror, before the buffer's enable).
-- The tail gate no longer settles within 10 ns of enable, since only the reference current
-  pulls its 1.04 pF down from vdd. Start-up still meets its row.
+- The tail gate's 10 ns settling after enable was not measured again after the longer mirror.
+  Its 1.04 pF must be pulled down from vdd by the reference current alone, about 5 ns of slew
+  at tt by charge (0.48 V at 100 uA), before the filter's own settling. Start-up still meets
+  its row.
 - The buffer's own pushing is 4.14 MHz/V at tt against a 4 MHz/V share (push deck with only the
   buffer's supply moved from 1.14 V to 1.26 V, in a scratch copy, with the enable in place). It
   was 4.42 MHz/V before the enable. The pushing row is met with margin.
