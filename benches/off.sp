@@ -43,8 +43,7 @@ altermod xdut.xvar.xv3:dsubw tlevc=1
 save v(xdut.tp) v(xdut.tn) v(op) v(on) i(vdd)
 * After disable the tank and ts creep down through devices in subthreshold for microseconds,
 * and the supply current falls with them (at tt about 1 uA above its final value at 70 ns), so
-* the run goes on to 1 us and the post judges the last 100 ns. The 100 ps step only bounds the
-* disabled stretch, since the running VCO takes finer steps of its own.
+* the run goes on to 1 us and the post judges the last 100 ns.
 tran 100p 1u
 let isupply = -i(vdd)
 wrdata off.txt v(xdut.tp) v(xdut.tn) v(op) v(on) isupply

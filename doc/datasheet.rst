@@ -251,7 +251,8 @@ put the NMOS in triode at the crossings at every corner without losing the swing
 
 At tt the VCO runs at 2.407 GHz at code 4 and vtune 0.6 V with 1.62 Vpp across the tank, and
 the band spans 2.285 to 2.589 GHz over the eight codes (R3). With en low the outputs sit at vss
-and the supply draws 0.057 uA at tt, falling slowly still at the end of the 1 us off bench.
+and the supply draws 0.057 uA at tt (off bench of R3), still falling slowly at the end of the
+1 us run.
 
 Curves
 ------
@@ -287,7 +288,8 @@ Changes from the 180 nm original
 
 The original was designed in a 180 nm CMOS process at 1.8 V for 900 MHz, drawing 3.11 mA,
 with NMOS of W/L 320 and PMOS of W/L 160, and reached -138.4 dBc/Hz at 1 MHz, about 6 dB better
-than the same oscillator without the divider. VCO24 keeps the topology and changes the rest.
+than the same oscillator without the divider (the paper's abstract and its Table 2,
+simulated there). VCO24 keeps the topology and changes the rest.
 
 - Devices and supply. The core uses the 1.2 V sg13_lv devices at L 0.13 um, from 1.08 to
   1.32 V. The tank common mode is one NMOS Vgs above ground and the tail takes its Vsd from the
@@ -302,7 +304,8 @@ than the same oscillator without the divider. VCO24 keeps the topology and chang
   "Divider cost phase noise").
 - Coupling capacitor. Ccpl was first sized at 1 pF, and the VCO then failed to start at
   2.42 GHz, because against about 0.25 pF on each drain less than half of the drain current
-  reached the tank. It went to 3 pF (22 Ohm at 2.44 GHz), with the NMOS widened from 48 um to
+  reached the tank (a scratch osc run, Design failures, "No start-up at the real band"). It
+  went to 3 pF (22 Ohm at 2.44 GHz), with the NMOS widened from 48 um to
   64 um, and Rdc of 94 Ohm across it carries the drains' DC and keeps the slow mode of the PMOS
   pair through Cb damped at ff_cold_wcs.
 - The divider's effect. At tt the divider bench gives -118.6 dBc/Hz with the divider and

@@ -180,7 +180,7 @@ no further review was held.
      - The divider and model benches refer the noise of the whole tail block to tail current
        and vbp by .noise at 1 MHz and multiply it by the frequency sensitivity measured in
        their pilot run. The term is printed as "bias" among the shares. The model showed it
-       missing phase_noise at ff_cold (-109.3 dBc/Hz), so the filter was left and the
+       missing phase_noise at ff_cold (-109.3 dBc/Hz in run model ff_cold1), so the filter was left and the
        reference, tail and vbp mirror went to L 0.3 um, which quarters the reference's
        flicker density (Design failures, "Phase noise missed at ff_cold").
      - Row phase_noise at every corner and phase_noise_typical at tt (model bench), and the

@@ -282,12 +282,13 @@ made 95 % of it at ff_cold. The reference diode's flicker noise reaches the tail
 vbp mirror unfiltered at 1 MHz, since the gate filter's corner is near 300 MHz (finding R3), and
 the mirror copies it 24 times into the tail current. At ff_cold the frequency moves by
 -7.8 MHz/mA with tail current and -31 MHz/V with vbp, both the same way, so the two paths add.
-A .noise run of the tail block alone at ff_cold put 0.48 nA/rtHz of the 0.50 nA/rtHz at ts on
+A .noise run of the tail block alone at ff_cold, in a scratch deck, put 0.48 nA/rtHz of the 0.50 nA/rtHz at ts on
 the reference diode. A channel of twice the length quarters that flicker density for the same
 current, so the reference, the tail and the vbp mirror went from L 0.15 um to 0.3 um with twice
 the width. The tail noise at ts fell to 0.29 nA/rtHz and ff_cold gave -113.2 dBc/Hz (run model
-ff_cold2). A longer reference alone, with the tail kept at 0.15 um, lost the mirror's tracking:
-1.52 mA at ss_cold and 2.02 mA at ff_cold against 2.5 mA.
+ff_cold2). A longer reference alone, with the tail kept at 0.15 um, lost the mirror's tracking: .op of
+the tail block alone in a scratch deck gave 1.52 mA at ss_cold and 2.02 mA at ff_cold against
+2.5 mA.
 
 The price is start-up. The tail gate now holds about four times the capacitance, and at enable
 only the 100 uA reference pulls it down from vdd, so t90 at ss_hot went from 38.2 ns to

@@ -108,3 +108,10 @@ def test_noise_lines_of_one_offset_take_the_white_point_second():
     lines = divider.noise_lines("o", "o", 1e6, white_at=2.4e9)
     assert lines[0] == "noise v(o) vdum lin 2 1e+06 2.4e+09"
     assert [line.split()[2] for line in lines if line.startswith("echo")] == ["o_0", "o_w"]
+
+
+def test_offsets_of_a_sweep_and_of_one_offset():
+    offsets = divider.offsets_of((1e4, 1e7, 4))
+    assert len(offsets) == 13
+    assert offsets[0] == pytest.approx(1e4) and offsets[4] == pytest.approx(1e5) and offsets[-1] == pytest.approx(1e7)
+    assert list(divider.offsets_of(1e6)) == [1e6]

@@ -135,3 +135,28 @@ def test_a_cell_without_mims_has_no_coupled_nets():
     assert circuit.coupled_nets(text, "plain") == []
     with pytest.raises(MeasureError):
         circuit.coupled_nets(text, "missing")
+
+
+# model frequency and its error
+
+PHASES = np.arange(32) * 2 * math.pi / 32
+
+
+def test_a_tenth_third_harmonic_lowers_the_first_harmonic_frequency_four_percent():
+    tank = 1.6 * np.cos(PHASES) + 0.16 * np.cos(3 * PHASES)
+    frequency, shift = model.model_frequency(2.5e9, PHASES, tank)
+    assert shift == pytest.approx(-0.04, rel=1e-9)
+    assert frequency == pytest.approx(2.4e9, rel=1e-9)
+
+
+def test_error_is_a_magnitude_in_either_order():
+    assert model.error_pct(2.412e9, 2.4e9) == pytest.approx(0.5, rel=1e-9)
+    assert model.error_pct(2.388e9, 2.4e9) == pytest.approx(0.5, rel=1e-9)
+    assert model.error_pct(4.8e9, 2.4e9) == pytest.approx(100, rel=1e-9)
+
+
+def test_error_of_a_missing_frequency_fails():
+    with pytest.raises(MeasureError):
+        model.error_pct(2.4e9, 0.0)
+    with pytest.raises(MeasureError):
+        model.error_pct(float("nan"), 2.4e9)

@@ -128,6 +128,19 @@ def half_circuit(values, theta):
     return halfcircuit.from_admittance(conductance + 1j * omega * capacitance, omega, coil.imag / omega, coil.real)
 
 
+def model_frequency(first, theta, tank_cycle):
+    """The half circuit's first-harmonic frequency lowered by the tank voltage's harmonics."""
+    shift = halfcircuit.harmonic_shift(theta, tank_cycle)
+    return first * (1 + shift), shift
+
+
+def error_pct(model, transient):
+    """Magnitude of the model's frequency error against the transient, in percent."""
+    if not transient > 0 or not model > 0:
+        raise measure.MeasureError(f"frequencies {model!r} and {transient!r} must be positive")
+    return 100 * abs(model - transient) / transient
+
+
 def transient_frequency(time, tank, span=100 * NS):
     """Frequency of the reference over its last span, from its rising crossings."""
     edges = measure.crossings(time, tank, 0.0, "rise")
@@ -164,9 +177,9 @@ def main():
         model = half_circuit(values, theta)
         first, scale = model.solve()
         tank_cycle = [point["tp"] - point["tn"] for point in result["cycle"]]
-        shift = halfcircuit.harmonic_shift(theta, tank_cycle)
-        frequency = first * (1 + shift)
+        frequency, shift = model_frequency(first, theta, tank_cycle)
         f_tran = transient_frequency(reference["time"], tank)
+        error = error_pct(frequency, f_tran)
         alpha = divider.alpha(setup, "vco_core", "", "model")
     except (OSError, measure.MeasureError) as error:
         print(f"model: measurement failed: {error}", file=sys.stderr)
@@ -195,7 +208,7 @@ def main():
     print(f"freq_first_ghz = {first / 1e9:.6g}")
     print(f"harmonic_shift_pct = {100 * shift:.6g}")
     print(f"freq_ghz = {frequency / 1e9:.6g}")
-    print(f"freq_error_pct = {100 * abs(frequency - f_tran) / f_tran:.6g}")
+    print(f"freq_error_pct = {error:.6g}")
     print(f"pn_1m_dbc = {result['pn_dbc']:.6g}")
     return 0
 

@@ -13,6 +13,16 @@ def differential(table, positive="tp", negative="tn"):
     return table[positive] - table[negative]
 
 
+def attempter(figures, failures):
+    """A function that measures one figure into figures, or names its failure in failures."""
+    def attempt(name, function):
+        try:
+            figures[name] = function()
+        except measure.MeasureError as error:
+            failures.append(f"{name}: {error}")
+    return attempt
+
+
 def osc_figures(table, vdd, start=30 * NS, cycles=20):
     """Frequency of two successive 20-cycle windows, tank swing, power and buffer output swing.
 
@@ -23,12 +33,7 @@ def osc_figures(table, vdd, start=30 * NS, cycles=20):
     stop = time[-1]
     tank = differential(table)
     figures, failures = {}, []
-
-    def attempt(name, function):
-        try:
-            figures[name] = function()
-        except measure.MeasureError as error:
-            failures.append(f"{name}: {error}")
+    attempt = attempter(figures, failures)
 
     attempt("fosc_ghz", lambda: measure.frequency(time, tank, start, cycles)[0] / 1e9)
     attempt("fosc_late_ghz", lambda: measure.frequency(
@@ -81,18 +86,13 @@ def push_figures(low_table, high_table, low, high, start=30 * NS, cycles=20):
 def off_figures(table, vdd, disable=20 * NS, window=100 * NS):
     """Supply current and parked output level over the last window, tank swing before disable.
 
-    As in osc_figures, each figure is measured on its own and the failures are returned by name.
+    Each figure is measured on its own and the failures are returned by name.
     """
     time = table["time"]
     stop = time[-1]
     start = stop - window
     figures, failures = {}, []
-
-    def attempt(name, function):
-        try:
-            figures[name] = function()
-        except measure.MeasureError as error:
-            failures.append(f"{name}: {error}")
+    attempt = attempter(figures, failures)
 
     if start <= disable:
         failures.append(f"window: the run ends at {stop / NS:g} ns, too early for a {window / NS:g} ns window after {disable / NS:g} ns")

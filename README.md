@@ -36,9 +36,10 @@ tail's enable switch holds iref near vdd and would feed any current that still f
 
 All figures come from run R3, `.ci/run` on a clean clone of commit 79f20dc with an empty HOME
 (2026-12-25), which runs `signoff run` on the four configurations of `signoff/`. Later commits
-changed no circuit, deck or limit. They changed one row's reason, the documents, the make
-targets outside CI and the white point of the model's phase-noise curve, which the runs of CI,
-at 1 MHz only, do not take. In the models configuration `signoff/vco.toml` the
+changed no circuit or limit. They changed one row's reason, the documents, comments, the make
+targets outside CI, the white point of the model's phase-noise curve (which CI's runs, at 1 MHz
+only, do not take), and the structure of two measurements. The last `.ci/run` on a clean clone
+of the landing tree gave the same figures. In the models configuration `signoff/vco.toml` the
 core, the varactor and the bank are drawn and extracted (capacitance only), and the tail, the
 buffer and the coil stay schematic. signoff prints such a mixed netlist as "schematic", so the
 Source column below says which leaves were extracted. The rows hold at the four corners of the
