@@ -11,8 +11,8 @@ KLAYOUT := mkdir -p $(CURDIR)/build/tmp && TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PA
 
 .PHONY: sim test pytest layout extract plots signoff pending crossings mismatch divider-checks curves noise-curves datasheet-runs datasheet-plots
 
-# osc bench at tt: frequency, swing, power and output swing
-sim:
+# osc bench at tt: frequency, swing, power and output swing, on the drawn and extracted leaves
+sim: layout extract
 	signoff sim $(CONFIG) osc --corner tt --samples 0
 
 test: pytest layout extract signoff pending
@@ -37,14 +37,21 @@ extract:
 plots:
 	$(KLAYOUT) -r doc/plot_layouts.py
 
-# signoff exits 1 on FAIL and 2 on ERROR; OPEN (only pending rows failing) exits 0
+# signoff exits 1 on FAIL and 2 on ERROR; OPEN (only pending rows failing) exits 0.
+# The configurations run side by side, each in its own folder, because each one ends on its
+# longest bench with most cores idle. The analog ones take a core each and the models one the rest.
+CORES := $(shell nproc)
 signoff:
 	@mkdir -p build
-	@status=0; for config in $(CONFIG) $(ANALOG); do \
-	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/signoff-$$name.log 2>&1 || status=1; \
-	  cat build/signoff-$$name.log; \
-	done; exit $$status
+	@pids=""; for config in $(CONFIG) $(ANALOG); do \
+	  name=$$(basename $$config .toml); cores=1; \
+	  if [ $$config = $(CONFIG) ]; then cores=$(CORES); fi; \
+	  signoff run $$config -j $$cores --out build/signoff/$$name > build/signoff-$$name.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIG) $(ANALOG); do cat build/signoff-$$(basename $$config .toml).log; done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"
@@ -92,7 +99,7 @@ curves:
 NOISE_CORNERS := tt ff_cold
 noise-curves:
 	@for corner in $(NOISE_CORNERS); do \
-	  MODEL_CURVE=1 signoff sim $(CONFIG) model --corner $$corner --out build/noise/$$corner || exit 1; \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/noise/$$corner || exit 1; \
 	done
 
 # The runs behind the datasheet's plots, outside CI: tuning and phase-noise curves, a start-up

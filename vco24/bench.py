@@ -107,7 +107,13 @@ def run(setup, name, text):
             values[fields[1]] = float(fields[2])
     return values
 
-
+def alpha(setup, core_name, core_text, tag):
+    """alpha = v(gp)/v(dn) at 2.44 GHz at the operating point, from .ac with a drain drive."""
+    control = "\n".join(["op", "ac lin 1 2.44g 2.44g", "let a = mag(v(xcore.gp) / v(xcore.dn))",
+                         "echo \"value alpha $&a\""])
+    values = run(setup, f"alpha_{tag}", vco_deck(setup, core_name, core_text, f"alpha, {tag}",
+                                                 "idrive xcore.dn xcore.dp dc 0 ac 1", control))
+    return values["alpha"]
 
 
 def signoff_environment(bench):

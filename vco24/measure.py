@@ -179,3 +179,28 @@ def range_in_steps(ranges):
     tuning_span(ranges)
     spans = sorted((0.5 * (low + high), high - low) for low, high in ranges.values())
     return min(lower[1] / (upper[0] - lower[0]) for lower, upper in zip(spans[:-1], spans[1:]))
+
+
+def read_noise_raw(path):
+    """Vectors of an ngspice ASCII raw file of one real plot, by name; names may hold spaces."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split("\t")[2] for index in range(count)]
+        values = lines.index("Values:") + 1
+        numbers = [line.split("\t")[-1] for line in lines[values:] if line.strip()]
+        data = np.array([float(number) for number in numbers])
+    except (StopIteration, ValueError, IndexError) as error:
+        raise MeasureError(f"{path}: not an ASCII raw file ({error})") from None
+    if data.size != count * points or points < 1:
+        raise MeasureError(f"{path}: {data.size} values for {count} vectors of {points} points")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    table = data.reshape(points, count)
+    return {name: table[:, index] for index, name in enumerate(names)}

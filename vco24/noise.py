@@ -8,6 +8,7 @@ flicker part (mean(dphi/dq sqrt(S_flicker)))^2 / (2 dw^2), with dw the offset in
 """
 
 import math
+import re
 
 import numpy as np
 
@@ -125,3 +126,78 @@ def leeson_dbc(inductance, capacitance, resistance, peak, temperature, offset_hz
     power = peak ** 2 / (2 * resistance)
     ratio = omega / (2 * quality * 2 * math.pi * offset_hz)
     return 10 * math.log10(2 * BOLTZMANN * temperature / power * ratio ** 2)
+
+
+GROUPS = ("core", "tank", "bias")
+# ngspice names a flicker contribution after its model's source: PSP's "flicker", the
+# resistor's "body 1/f noise", the built-in models' "1overf"
+FLICKER_SOURCES = re.compile(r"flicker|1/f|1overf")
+
+
+def group_sums(terms, groups):
+    """White and flicker sums of the groups core, tank and bias from each source's (white, flicker).
+
+    groups maps every source to its group; a source in no group, or a term that is negative or not
+    finite, is an error.
+    """
+    sums = {group: [0.0, 0.0] for group in GROUPS}
+    for name, (white, flicker) in terms.items():
+        group = groups.get(name)
+        if group not in sums:
+            raise MeasureError(f"source {name} belongs to no group")
+        if not all(math.isfinite(value) and value >= 0 for value in (white, flicker)):
+            raise MeasureError(f"source {name} has the term ({white!r}, {flicker!r})")
+        sums[group][0] += white
+        sums[group][1] += flicker
+    return {group: tuple(values) for group, values in sums.items()}
+
+
+def group_distance_db(groups, upper="core", lower="bias"):
+    """How far the lower group's term lies below the upper group's, in dB."""
+    top, bottom = sum(groups[upper]), sum(groups[lower])
+    if not (top > 0 and bottom > 0):
+        raise MeasureError(f"group terms {top!r} and {bottom!r} must be positive")
+    return 10 * math.log10(top / bottom)
+
+
+def corner_offset(offsets, white, flicker):
+    """Offset where the flicker part of the phase noise equals the white part (the 1/f^3 corner).
+
+    With one offset, or where the two parts do not cross inside the offsets given, the corner is
+    extrapolated from the nearest offset with the flicker part falling 10 dB a decade faster than
+    the white one; the second result says so.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    white, flicker = np.asarray(white, dtype=float), np.asarray(flicker, dtype=float)
+    parts = np.concatenate([white, flicker])
+    if len(offsets) == 0 or white.shape != offsets.shape or flicker.shape != offsets.shape or \
+            not np.all(np.isfinite(parts)) or np.any(parts <= 0):
+        raise MeasureError("the white and flicker parts must be positive at every offset")
+    ratio = flicker / white
+    order = np.argsort(offsets)
+    offsets, ratio = offsets[order], ratio[order]
+    logs = np.log10(ratio)
+    for index in range(len(offsets) - 1):
+        if logs[index] >= 0 >= logs[index + 1]:
+            a, b = np.log10(offsets[index]), np.log10(offsets[index + 1])
+            if logs[index] == logs[index + 1]:
+                return float(offsets[index]), False
+            return float(10 ** (a + (b - a) * logs[index] / (logs[index] - logs[index + 1]))), False
+    nearest = 0 if logs[0] < 0 else len(offsets) - 1
+    return float(offsets[nearest] * ratio[nearest]), True
+
+
+def flicker_split(contributions):
+    """(white, flicker) squared densities from ngspice's noise contributions at one offset.
+
+    contributions maps the noise plot's vector names to densities at that offset; onoise_spectrum
+    is the total, and every vector named after a flicker source adds to the flicker part.
+    """
+    if "onoise_spectrum" not in contributions:
+        raise MeasureError("no onoise_spectrum among the noise contributions")
+    total = float(contributions["onoise_spectrum"]) ** 2
+    flicker = sum(float(value) ** 2 for name, value in contributions.items()
+                  if name.startswith("onoise_") and FLICKER_SOURCES.search(name))
+    if not (math.isfinite(total) and math.isfinite(flicker)) or flicker > total * (1 + 1e-6):
+        raise MeasureError(f"flicker {flicker!r} against a total of {total!r}")
+    return max(total - flicker, 0.0), flicker

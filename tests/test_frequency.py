@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from vco24 import circuit, model
+from vco24 import circuit, frequency
 from vco24.bench import Values
 from vco24.halfcircuit import DRAIN, GATE, TANK, HalfCircuit
 from vco24.measure import MeasureError
@@ -25,33 +25,33 @@ def test_phases_count_from_the_peak():
     time, tank = sinusoid()
     at = 20e-9 + np.arange(8) / F0 / 8
     expected = np.mod(2 * math.pi * F0 * at + 0.3, 2 * math.pi)
-    got = model.peak_phases(time, tank, at)
+    got = frequency.peak_phases(time, tank, at)
     assert np.allclose(np.angle(np.exp(1j * (got - expected))), 0, atol=2e-3)
 
 
 def test_an_inverted_signal_is_half_a_cycle_away():
     time, tank = sinusoid()
     at = [20e-9]
-    difference = model.peak_phases(time, -tank, at) - model.peak_phases(time, tank, at)
+    difference = frequency.peak_phases(time, -tank, at) - frequency.peak_phases(time, tank, at)
     assert abs(np.angle(np.exp(1j * difference))) == pytest.approx(math.pi, abs=2e-3)
 
 
 def test_a_time_outside_the_cycles_fails():
     time, tank = sinusoid()
     with pytest.raises(MeasureError):
-        model.peak_phases(time, tank, [39.99e-9])
+        frequency.peak_phases(time, tank, [39.99e-9])
 
 
 def test_the_transient_frequency_is_read_from_the_last_stretch():
     time, tank = sinusoid(span=150e-9)
-    assert model.transient_frequency(time, tank) == pytest.approx(F0, rel=1e-6)
+    assert frequency.transient_frequency(time, tank) == pytest.approx(F0, rel=1e-6)
     slow = sinusoid(frequency=F0 / 2, span=150e-9)
-    assert model.transient_frequency(*slow) == pytest.approx(F0 / 2, rel=1e-6)
+    assert frequency.transient_frequency(*slow) == pytest.approx(F0 / 2, rel=1e-6)
 
 
 def test_a_short_reference_fails():
     with pytest.raises(MeasureError):
-        model.transient_frequency(*sinusoid(span=5e-9))
+        frequency.transient_frequency(*sinusoid(span=5e-9))
 
 
 # half circuit from the block values
@@ -71,7 +71,7 @@ def known_circuit():
 
 def block_values(circuit_, points=32, tank=2.9 * PICO, coil_scale=1.0):
     """Values as the block deck echoes them, with the tank's blocks split off the tank node."""
-    omega = 2 * math.pi * model.AC_FREQUENCY
+    omega = 2 * math.pi * frequency.AC_FREQUENCY
     y = circuit_.admittance(omega)
     y[TANK, TANK] -= 1 / (circuit_.series_resistance + 1j * omega * circuit_.inductance)
     y[TANK, TANK] -= 1j * omega * tank
@@ -91,14 +91,14 @@ THETA = np.arange(32) * 2 * math.pi / 32
 
 
 def test_the_block_values_give_back_the_circuit():
-    rebuilt = model.half_circuit(block_values(known_circuit()), THETA)
+    rebuilt = frequency.half_circuit(block_values(known_circuit()), THETA)
     assert rebuilt.solve() == pytest.approx(known_circuit().solve(), rel=1e-9)
     assert rebuilt.inductance == pytest.approx(1e-9, rel=1e-9)
 
 
 def test_twice_the_coil_lowers_the_frequency_by_root_two_at_most():
-    plain = model.half_circuit(block_values(known_circuit()), THETA).lossless_frequency()
-    doubled = model.half_circuit(block_values(known_circuit(), coil_scale=2.0), THETA).lossless_frequency()
+    plain = frequency.half_circuit(block_values(known_circuit()), THETA).lossless_frequency()
+    doubled = frequency.half_circuit(block_values(known_circuit(), coil_scale=2.0), THETA).lossless_frequency()
     assert doubled == pytest.approx(plain / math.sqrt(2), rel=1e-9)
 
 
@@ -106,7 +106,7 @@ def test_a_missing_block_value_fails():
     values = block_values(known_circuit())
     del values["y5_1_2_im"]
     with pytest.raises(MeasureError):
-        model.half_circuit(values, THETA)
+        frequency.half_circuit(values, THETA)
 
 
 # netlist pieces
@@ -117,7 +117,7 @@ def vco_text():
 
 
 def test_the_tank_blocks_get_nets_of_their_own():
-    lines = model.tank_lines(vco_text(), 3)
+    lines = frequency.tank_lines(vco_text(), 3)
     names = [line.split()[0] for line in lines]
     assert "xvar_3" in names and "xbank_3" in names and "xbuf_3" in names
     assert not any(name.startswith(("xcore", "xcoil", "xtail")) for name in names)
@@ -144,19 +144,19 @@ PHASES = np.arange(32) * 2 * math.pi / 32
 
 def test_a_tenth_third_harmonic_lowers_the_first_harmonic_frequency_four_percent():
     tank = 1.6 * np.cos(PHASES) + 0.16 * np.cos(3 * PHASES)
-    frequency, shift = model.model_frequency(2.5e9, PHASES, tank)
+    lowered, shift = frequency.model_frequency(2.5e9, PHASES, tank)
     assert shift == pytest.approx(-0.04, rel=1e-9)
-    assert frequency == pytest.approx(2.4e9, rel=1e-9)
+    assert lowered == pytest.approx(2.4e9, rel=1e-9)
 
 
 def test_error_is_a_magnitude_in_either_order():
-    assert model.error_pct(2.412e9, 2.4e9) == pytest.approx(0.5, rel=1e-9)
-    assert model.error_pct(2.388e9, 2.4e9) == pytest.approx(0.5, rel=1e-9)
-    assert model.error_pct(4.8e9, 2.4e9) == pytest.approx(100, rel=1e-9)
+    assert frequency.error_pct(2.412e9, 2.4e9) == pytest.approx(0.5, rel=1e-9)
+    assert frequency.error_pct(2.388e9, 2.4e9) == pytest.approx(0.5, rel=1e-9)
+    assert frequency.error_pct(4.8e9, 2.4e9) == pytest.approx(100, rel=1e-9)
 
 
 def test_error_of_a_missing_frequency_fails():
     with pytest.raises(MeasureError):
-        model.error_pct(2.4e9, 0.0)
+        frequency.error_pct(2.4e9, 0.0)
     with pytest.raises(MeasureError):
-        model.error_pct(float("nan"), 2.4e9)
+        frequency.error_pct(float("nan"), 2.4e9)
