@@ -24,6 +24,8 @@ SOURCES = {"model": "model", "schematic": "schematic", "extracted": "extracted l
 LIMITS = ROOT / "signoff" / "vco.limits.toml"
 OFFSET_HZ = (1e4, 1e7)
 CORNER_COLOURS = {"tt": "black", "ss_hot": "tab:red", "ff_cold": "tab:blue"}
+GROUPS = ("core", "tank", "bias")
+GROUP_STYLES = {"core": "--", "tank": ":", "bias": "-."}
 
 
 class PlotError(Exception):
@@ -176,6 +178,24 @@ def read_noise(path):
     return corner, offset, level
 
 
+def read_groups(path, offset):
+    """Each group's phase noise in dBc/Hz at the offsets of one model JSON file (groups_curve)."""
+    record = read_json(path)
+    curve = record.get("groups_curve") if isinstance(record, dict) else None
+    if not isinstance(curve, list) or len(curve) != len(offset):
+        raise PlotError(f"{path}: groups_curve must hold one entry for each of the {len(offset)} offsets")
+    result = {group: [] for group in GROUPS}
+    for at, entry in zip(offset, curve):
+        if not isinstance(entry, dict) or set(entry) != set(GROUPS):
+            raise PlotError(f"{path}: groups_curve entries must name the groups {', '.join(GROUPS)}")
+        for group in GROUPS:
+            parts = number_list(entry[group], f"{path}: groups_curve {group}", least=2)
+            if len(parts) != 2 or np.any(parts < 0) or parts.sum() <= 0:
+                raise PlotError(f"{path}: groups_curve {group} must be a white and a flicker part, not both zero")
+            result[group].append(10 * math.log10(parts.sum() / (2 * (2 * math.pi * at) ** 2)))
+    return {group: np.array(levels) for group, levels in result.items()}
+
+
 def limit(row, bound):
     """A bound of one [[spec]] row of the specification."""
     with open(LIMITS, "rb") as handle:
@@ -275,15 +295,18 @@ def plot_noise(paths, run, source, out):
     corners = [read_noise(path) for path in paths]
     worst, typical = limit("phase_noise", "max"), limit("phase_noise_typical", "max")
     canvas, axes = figure("phase noise", run, source)
-    for corner, offset, level in corners:
-        axes.semilogx(offset, level, linewidth=1, color=CORNER_COLOURS.get(corner), label=corner)
+    for path, (corner, offset, level) in zip(paths, corners):
+        line, = axes.semilogx(offset, level, linewidth=1.2, color=CORNER_COLOURS.get(corner), label=f"{corner}, total")
+        for group, levels in read_groups(path, offset).items():
+            axes.semilogx(offset, levels, linewidth=0.8, linestyle=GROUP_STYLES[group], color=line.get_color(),
+                          label=f"{corner}, {group}")
     axes.plot([1e6], [worst], "v", color="tab:red", markersize=6, label=f"limit {worst:g} dBc/Hz at 1 MHz")
     axes.plot([1e6], [typical], "v", color="black", markerfacecolor="none", markersize=6,
               label=f"tt stretch {typical:g} dBc/Hz")
     axes.set_xlim(*OFFSET_HZ)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7, ncol=2)
     save(canvas, out)
 
 
@@ -294,7 +317,7 @@ def main(argv=None):
         "tuning": (plot_tuning, "tune run folders of the corners (tune_curve.csv, e.g. build/curves/tt)", "+"),
         "startup": (plot_startup, "startup run folder (startup.txt)", None),
         "isf": (plot_isf, "divider run folder (divider_with.json, divider_without.json)", None),
-        "noise": (plot_noise, "model JSON files, one a corner (corner, offset_hz, pn_dbc)", "+"),
+        "noise": (plot_noise, "model JSON files, one a corner (corner, offset_hz, pn_dbc, groups_curve)", "+"),
     }
     for name, (_, about, count) in kinds.items():
         sub = plots.add_parser(name)

@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import math
 import pathlib
 import shutil
@@ -152,3 +153,33 @@ def test_limits_come_from_the_specification():
     assert plot_datasheet.limit("tuning_high", "min") == 2.48
     with pytest.raises(PlotError, match="no min"):
         plot_datasheet.limit("phase_noise", "min")
+
+
+def groups_record(tmp_path, curve, offsets=(1e5, 1e6)):
+    path = tmp_path / "groups.json"
+    path.write_text(json.dumps({"corner": "tt", "offset_hz": list(offsets), "pn_dbc": [-100.0] * len(offsets),
+                                "groups_curve": curve}))
+    return path
+
+
+def test_group_curves_in_dbc(tmp_path):
+    # a term of 2 (2 pi f)^2 is 0 dBc/Hz at f
+    unit = [2 * (2 * math.pi * f) ** 2 for f in (1e5, 1e6)]
+    curve = [{"core": [unit[0], 0.0], "tank": [0.0, 0.1 * unit[0]], "bias": [0.5 * unit[0], 0.5 * unit[0]]},
+             {"core": [0.01 * unit[1], 0.0], "tank": [0.0, 0.001 * unit[1]], "bias": [2 * unit[1], 0.0]}]
+    groups = plot_datasheet.read_groups(groups_record(tmp_path, curve), np.array([1e5, 1e6]))
+    assert groups["core"] == pytest.approx([0.0, -20.0])
+    assert groups["tank"] == pytest.approx([-10.0, -30.0])
+    assert groups["bias"] == pytest.approx([0.0, 10 * math.log10(2)])
+
+
+def test_missing_or_garbled_group_curves_fail(tmp_path):
+    offsets = np.array([1e5, 1e6])
+    good = {"core": [1.0, 0.0], "tank": [1.0, 0.0], "bias": [1.0, 0.0]}
+    for curve, message in (([good], "one entry"), ([good, {"core": [1.0, 0.0], "tank": [1.0, 0.0]}], "name the groups"),
+                           ([good, dict(good, bias=[-1.0, 2.0])], "white and a flicker"),
+                           ([good, dict(good, core=["x", 0.0])], "numbers only")):
+        with pytest.raises(PlotError, match=message):
+            plot_datasheet.read_groups(groups_record(tmp_path, curve), offsets)
+    with pytest.raises(PlotError, match="groups_curve"):
+        plot_datasheet.read_groups(CASES / "noise_tt.json", np.array([1e4] * 7))
