@@ -17,7 +17,7 @@ from vco24 import measure, post  # noqa: E402
 
 NS = 1e-9
 CODES = range(8)
-# enable edge of the startup bench (benches/startup.sp)
+# enable edge of the startup bench (vco24/startup.py)
 ENABLE_NS = 5
 ISF_NODES = ("dp", "gp", "tp", "ts")
 SOURCES = {"model": "model", "schematic": "schematic", "extracted": "extracted layout"}

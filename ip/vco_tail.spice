@@ -1,20 +1,73 @@
-* VCO24 tail mirror, enable and vbp bias
+* VCO24 tail mirror with a filtered gate, fast start, enable and vbp bias
 .subckt vco_tail vdd iref en ts vbp vss
 
 * reference, 4 fingers of 4u, same L as the tail for ratio tracking
-* L 0.3u rather than 0.15u quarters the flicker that the mirror copies into the tail at 1 MHz,
-* the largest phase-noise term at ff_cold
+* L 0.3u rather than 0.15u quarters the flicker that the mirror copies into the tail at 1 MHz
 xmr x iref vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4 as=4.56p ad=3.04p ps=26.28u pd=17.52u
 * core PMOS replica at 1/9.4 size, puts the reference Vsd where the tail Vsd is
 xms iref vbp x x sg13_lv_pmos w=8.5u l=0.13u ng=2 as=2.89p ad=1.615p ps=18.36u pd=9.26u
 
-* gate filter, 1.5k limits the disable current below the reference current
-xrf iref vg vss rppd w=1u l=5.8u b=0
-* small top-up to the tail gate capacitance
-xcf vg vdd cap_cmim w=6u l=6u
+* gate filter
+* The reference's noise and the resistor's own are filtered by capacitance. 1.2 MOhm and 6 pF
+* leave about 2.7 nV/rtHz at 1 MHz at -40 C, near the tail's own flicker referred to its gate.
+* A larger resistor would leave more offset from the gate leakage of the tail (about 0.4 nA).
+xrf iref vg vss rppd w=0.5u l=2310u b=0
+xcf vg vdd cap_cmim w=64u l=64u
+
+* filter bypass, closed while en is low and through the fast start
+* A transmission gate, since the gate sits from 0.41 V (ss_cold) to 0.76 V (ff_cold). It is sized
+* for a resistance small against the reference's 1/gm (about 1.3k), which sets the final
+* settling, and the half-size dummies take back the channel charge that it leaves on the gate.
+xbyn iref fast vg vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.04p ad=4.24p ps=17.52u pd=25.84u
+xbyp iref filtered vg vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u
+xbydn vg filtered vg vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u
+xbydp vg fast vg vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* boost diode, 12 times the reference at its current density
+* For the first 15 ns after enable it is diode-connected on the gate with the resistor that
+* sinks about 12 x 100 uA at tt, which pulls the 6 pF near its working voltage in a few ns.
+* The density follows vg over the corners to about 10 mV, which the reference then settles.
+* Its gate is switched off the filtered gate and parked at vdd afterwards, so that neither its
+* gate leakage nor its drain step at the end of the boost reaches the gate.
+xmbst bd bg vdd vdd sg13_lv_pmos w=192u l=0.3u ng=48 as=37.52p ad=36.48p ps=215.04u pd=210.24u
+xbgn vg boost bg vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbgp vg boostb bg vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbgoff bg boost vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbsa vg boost bd vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.28p ad=3.48p ps=13.14u pd=21.74u
+xrbst bd bm vss rppd w=4u l=5.8u b=0
+xbsb bm boost vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.28p ad=3.48p ps=13.14u pd=21.74u
+
+* fast-start timing on vdd, reset while en is low
+xienn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xienp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xibn enbuf enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xibp enbuf enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* boost ends near 15 ns
+xrd1 enbuf d1 vss rppd w=0.5u l=77u b=0
+xcd1 d1 vss cap_cmim w=18u l=18u
+xrs1 d1 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* boost = en and not d1
+xbon1 boost enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbon2 boost d1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbop1 bs enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbop2 boost d1 bs vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbin boostb boost vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbip boostb boost vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* bypass opens after the reference has settled the gate at the slowest corner
+xrd2 enbuf d2 vss rppd w=0.5u l=473u b=0
+xcd2 d2 vss cap_cmim w=18u l=18u
+xrs2 d2 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfan fast d2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfap fast d2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfin filtered fast vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfip filtered fast vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * enable switch, pulls the tail and vbp mirror gates to vdd while en is low
-xen vg en vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xen vg en vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* holds ts at vss while en is low, so the core and tank start from a defined state
+xtsoff ts enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * tail, 24x the reference, 96 fingers of 4u, 2.5 mA chosen with the divider bench
 xmt ts vg vdd vdd sg13_lv_pmos w=384u l=0.3u ng=96 as=74.48p ad=72.96p ps=429.24u pd=420.48u

@@ -122,6 +122,29 @@ def envelope(time, signal, level=0.0):
     return np.array(mids), np.array(amplitudes)
 
 
+def cycle_means(time, signal, tank, start, stop, level=0.0):
+    """Mean of signal over each whole tank cycle between start and stop, by the trapezoid rule.
+
+    A cycle runs from one rising crossing of tank to the next. Returns the crossings and the mean
+    of each cycle, one fewer.
+    """
+    edges = crossings(time, tank, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 2:
+        raise MeasureError(f"no whole cycle between {start:g} and {stop:g} s")
+    means = [mean(time, signal, first, last) for first, last in zip(edges[:-1], edges[1:])]
+    return edges, np.array(means)
+
+
+def first_crossing(time, signal, level, start, stop, edge="rise"):
+    """Time of the first crossing of level between start and stop."""
+    edges = crossings(time, signal, level, edge)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) == 0:
+        raise MeasureError(f"no {edge} crossing of {level:g} between {start:g} and {stop:g} s")
+    return float(edges[0])
+
+
 def final_swing(mids, amplitudes, stop, span):
     """Mean envelope over the last `span` seconds before stop; zero where no cycle lies there."""
     keep = (mids >= stop - span) & (mids <= stop)

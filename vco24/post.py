@@ -4,6 +4,8 @@ import argparse
 import os
 import sys
 
+import numpy as np
+
 from vco24 import measure
 
 NS = 1e-9
@@ -70,6 +72,85 @@ def startup_figures(table, enable, span=100 * NS, floor=0.8):
     if final >= floor:
         figures["t90_ns"] = measure.t90(mids, amplitudes, enable, final) / NS
     return figures
+
+
+def tail_errors_pct(table, start, stop):
+    """Tail current less its final value, in percent, over each whole tank cycle.
+
+    The final value is the current of the bench's copy of the tail whose ts follows the running
+    one and whose gate sits on its reference diode (ifinal), scaled by the ratio of the filtered
+    and the pinned copies at a fixed ts (ifixed, ifixed_pinned), which is the share that the gate
+    leakage across the filter resistor adds.
+    """
+    time, tank = table["time"], differential(table)
+    edges, running = measure.cycle_means(time, table["itail"], tank, start, stop)
+    _, pinned = measure.cycle_means(time, table["ifinal"], tank, start, stop)
+    fixed = measure.mean(time, table["ifixed"], start, stop)
+    fixed_pinned = measure.mean(time, table["ifixed_pinned"], start, stop)
+    if np.any(pinned <= 0) or not fixed > 0 or not fixed_pinned > 0:
+        raise measure.MeasureError("a settled copy of the tail sources no current")
+    return edges, 100.0 * (running / (pinned * fixed / fixed_pinned) - 1.0)
+
+
+def tail_figures(table, vdd, enable, disable):
+    """Opening of the fast-start path and the tail current's error then and after, to disable.
+
+    The path opens where the tail's inner net 'filtered' rises through vdd/2. The error at that
+    time is the one of the tank cycle that holds it, and the largest error after it is taken over
+    the whole cycles that follow.
+    """
+    figures, failures = {}, []
+    try:
+        opening = measure.first_crossing(table["time"], table["filtered"], vdd / 2, enable, disable)
+    except measure.MeasureError as error:
+        return figures, [f"open_ns: the fast-start path never opens: {error}"]
+    figures["open_ns"] = (opening - enable) / NS
+    try:
+        edges, errors = tail_errors_pct(table, enable, disable)
+        holding = np.searchsorted(edges, opening, side="right") - 1
+        if holding < 0 or holding >= len(errors):
+            raise measure.MeasureError(f"no whole tank cycle holds the opening at {opening / NS:.4g} ns")
+        figures["tail_open_error_pct"] = float(abs(errors[holding]))
+        after = errors[holding + 1:]
+        if len(after) == 0:
+            raise measure.MeasureError("no whole tank cycle after the opening")
+        figures["tail_after_error_pct"] = float(np.max(np.abs(after)))
+    except measure.MeasureError as error:
+        failures.append(f"tail error: {error}")
+    return figures, failures
+
+
+def restart_t90(table, enable, final):
+    """t90 of a second enable, against the final swing of the first."""
+    time = table["time"]
+    keep = time >= enable
+    if np.count_nonzero(keep) < 2:
+        raise measure.MeasureError(f"the run ends before the second enable at {enable / NS:g} ns")
+    mids, amplitudes = measure.envelope(time[keep], differential(table)[keep])
+    if len(mids) == 0:
+        raise measure.MeasureError("no tank cycle after the second enable")
+    return measure.t90(mids, amplitudes, enable, final) / NS
+
+
+def startup_run_figures(table, vdd, enable, disable, again):
+    """The figures of the startup bench: the first enable to disable, then the second at again."""
+    time = table["time"]
+    first = {name: values[time <= disable] for name, values in table.items()}
+    figures = startup_figures(first, enable)
+    failures = []
+    if "t90_ns" not in figures:
+        failures.append(f"t90_ns: final swing {figures['swing_vpp']:.3g} Vpp is below 0.8 Vpp")
+    tail, tail_failures = tail_figures(table, vdd, enable, disable)
+    figures.update(tail)
+    failures.extend(tail_failures)
+    if figures["swing_vpp"] > 0:
+        try:
+            figures["t90_again_ns"] = restart_t90(table, again, figures["swing_vpp"])
+        except measure.MeasureError as error:
+            failures.append(f"t90_again_ns: {error}")
+    else:
+        failures.append("t90_again_ns: no final swing of the first enable")
+    return figures, failures
 
 
 def push_figures(low_table, high_table, low, high, start=30 * NS, cycles=20):

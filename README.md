@@ -110,10 +110,11 @@ project measures them again.
 | signoff/vco_bank.toml | analog | the same for the bank, with the top of the band at ss_hot |
 
 Each includes its copy of the locked limits (`signoff/*.limits.toml`). The benches are plain
-ngspice decks in `benches/` (osc, push, startup, off) and command benches in `vco24/`: tune, core_ac
-(alpha, drain-pair admittance and NMOS regions of the schematic core), divider (the noise half
-of the model, with and without Cg, on the schematic core) and model (the model's frequency and
-phase noise on the configured netlist at every corner). The measurements, the noise arithmetic
+ngspice decks in `benches/` (osc, push, off) and command benches in `vco24/`: startup (start from
+tank noise, the tail's fast start against a settled copy of the tail, and a second enable after
+50 ns low), tune, core_ac (alpha, drain-pair admittance and NMOS regions of the schematic core),
+divider (the noise half of the model, with and without Cg, on the schematic core) and model (the
+model's frequency and phase noise on the configured netlist at every corner). The measurements, the noise arithmetic
 and the half circuit in `vco24/` are tested by pytest in `tests/`. The extracted netlists that the configurations name come from
 `make layout extract`: Magic's extraction of the core and the bank through `signoff extract`
 (`design/extract.toml`) with their parallel fingers merged by `layout/merge_fingers.py`, and the
