@@ -126,3 +126,14 @@ def test_garbled_run_file_fails():
 def test_enable_wave_has_both_edges():
     wave = startup.enable_wave(1.2)
     assert wave.startswith("pwl(0n 0 5n 0 5.1n 1.2 175n 1.2 175.1n 0 225n 0 225.1n 1.2")
+
+
+def test_a_dead_copy_early_is_ignored_but_not_after_the_opening():
+    table = run_table(errors_pct=((0, 0.3),), opening=100)
+    early = table["time"] < 20 * NS
+    table["ifinal"] = np.where(early, -1e-3, table["ifinal"])
+    figures, failures = post.tail_figures(table, 1.2, 5 * NS, 175 * NS)
+    assert failures == [] and figures["tail_open_error_pct"] == pytest.approx(0.3, abs=1e-3)
+    table["ifinal"] = np.where(table["time"] > 150 * NS, 0.0, table["ifinal"])
+    figures, failures = post.tail_figures(table, 1.2, 5 * NS, 175 * NS)
+    assert "tail_after_error_pct" not in figures and failures

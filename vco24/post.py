@@ -87,9 +87,13 @@ def tail_errors_pct(table, start, stop):
     _, pinned = measure.cycle_means(time, table["ifinal"], tank, start, stop)
     fixed = measure.mean(time, table["ifixed"], start, stop)
     fixed_pinned = measure.mean(time, table["ifixed_pinned"], start, stop)
-    if np.any(pinned <= 0) or not fixed > 0 or not fixed_pinned > 0:
-        raise measure.MeasureError("a settled copy of the tail sources no current")
-    return edges, 100.0 * (running / (pinned * fixed / fixed_pinned) - 1.0)
+    if not fixed > 0 or not fixed_pinned > 0:
+        raise measure.MeasureError("a settled copy of the tail at the fixed ts sources no current")
+    # Right at enable the copy's ts capacitance can outweigh its current within a cycle, so a
+    # cycle whose final value is not positive is left as NaN and fails only where it is judged.
+    final = pinned * fixed / fixed_pinned
+    safe = np.where(final > 0, final, np.nan)
+    return edges, 100.0 * (running / safe - 1.0)
 
 
 def tail_figures(table, vdd, enable, disable):
@@ -110,10 +114,12 @@ def tail_figures(table, vdd, enable, disable):
         holding = np.searchsorted(edges, opening, side="right") - 1
         if holding < 0 or holding >= len(errors):
             raise measure.MeasureError(f"no whole tank cycle holds the opening at {opening / NS:.4g} ns")
-        figures["tail_open_error_pct"] = float(abs(errors[holding]))
         after = errors[holding + 1:]
         if len(after) == 0:
             raise measure.MeasureError("no whole tank cycle after the opening")
+        if not np.all(np.isfinite(errors[holding:])):
+            raise measure.MeasureError("the settled copy of the tail sources no current after the opening")
+        figures["tail_open_error_pct"] = float(abs(errors[holding]))
         figures["tail_after_error_pct"] = float(np.max(np.abs(after)))
     except measure.MeasureError as error:
         failures.append(f"tail error: {error}")
