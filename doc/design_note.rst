@@ -60,6 +60,101 @@ without Cg, which is 102 Ohm at ff_cold_wcs and 121 Ohm at tt (core_ac of R2). T
 conductance from 1 MHz to 1 GHz is least at ff_cold_wcs, 2.20 mS with Cg and 1.83 mS without
 (R2). The 1.5 kOhm gate resistors keep the gate-bias mode of Cb near 2 ns.
 
+Tail, filter and fast start
+---------------------------
+The tail mirror copies the 100 uA reference 24 times into ts and 1.5 times into the vbp network.
+The reference diode, the tail and the vbp mirror share L 0.3 um, which quarters the diode's
+flicker noise against L 0.15 um for the same current. The gate of the tail and the vbp mirror
+(vg) is filtered: 1.2 MOhm of rppd from the reference diode to vg and a 6 pF MIM from vg to vdd.
+The filter's corner sits near 22 kHz, and the resistor's own noise at the gate falls as
+sqrt(4kT/R)/(2 pi C f), which leaves about 2.7 nV/rtHz at 1 MHz at -40 C, near the tail's own
+flicker referred to its gate. A scratch .noise of the tail block alone, with ts held near its
+running level, gave 0.076 nA/rtHz of tail current noise at 1 MHz at tt against 0.304 nA/rtHz
+before the filter, and 0.080 against 0.280 nA/rtHz at ff_cold.
+
+The 100 uA reference alone would need about 40 ns to pull 6 pF down from vdd at enable, and
+then the filter's microseconds to settle, so a fast-start path moves the gate's charge itself.
+It runs in three phases from the rising edge of en:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Length
+     - What drives vg
+   * - Boost
+     - about 15 ns
+     - A diode-connected PMOS 12 times the reference (xmbst) with an rppd that sinks about
+       12 x 100 uA at tt, so its current density, and so its Vsg, is close to the reference's.
+       It pulls the 6 pF to within about 10 mV of its working voltage in a few ns.
+   * - Settle
+     - to 77 ns (ff_cold) or 120 ns (ss corners)
+     - The reference diode itself, with the filter resistor shorted by a transmission gate
+       (xbyn, xbyp), so that vg ends where the reference puts it.
+   * - Filtered
+     - from then on
+     - The reference through the 1.2 MOhm, with the bypass open.
+
+The phases are timed by two rppd and MIM delays on vdd, each reset by an NMOS while en is low,
+with a few minimum inverters (the net ``filtered`` rises when the bypass opens). The trap is the
+end of the settle phase: any error left on vg then stays on the tail current for the filter's
+microseconds, so the settle phase must be the reference diode alone, and it is made long enough
+for the slowest corner. The bypass switch has half-size dummies that take back its channel
+charge, and the boost diode's gate is parked at vdd after the boost so that neither its gate
+leakage nor its drain step reaches vg. The enable switch went from L 0.13 um to 0.5 um, because
+the short one leaked about 1 nA across the 1.2 MOhm and moved the settled current by about 1 %.
+While en is low, vg sits at vdd, the delays are reset, and an NMOS holds ts at vss, so every
+node of the VCO has a defined level and the start-up's operating point converges without
+ngspice's transient fallback, which it needed before at ss_cold_bcs.
+
+The startup bench is a command bench (vco24/startup.py) so that it can sense the tail current
+with a 0 V source between the tail and the core. en rises at 5 ns, falls at 175 ns and rises
+again at 225 ns. The final tail current comes from copies of the tail in the same deck, with
+their bypass held closed, one of them following the running ts. The bench prints the opening
+time of the fast-start path, the tail current's error from its final value in the tank cycle
+that holds the opening and the largest error after it (both averaged over whole cycles), and
+t90 of the second enable. The runs of the tail change (``signoff sim signoff/vco.toml startup
+--corner CORNER``, core, varactor and bank extracted) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t90 (ns)
+     - Opening (ns)
+     - Error at opening (%)
+     - Largest after (%)
+     - t90, second enable (ns)
+   * - tt
+     - 18.2
+     - 95.6
+     - 0.59
+     - 0.43
+     - 13.5
+   * - ss_hot
+     - 46.4
+     - 118.8
+     - 0.27
+     - 0.20
+     - 44.8
+   * - ss_cold
+     - 29.4
+     - 120.4
+     - 0.20
+     - 0.34
+     - 27.5
+   * - ff_cold
+     - 10.0
+     - 76.6
+     - 0.46
+     - 0.67
+     - 8.3
+
+t90 at ss_hot did not move (46.0 ns before the filter), so it is set by the core's growth at the
+hot corner, not by the tail. The 1 % rows hold with 0.3 to 0.5 % to spare. The boost's own
+accuracy follows vg over the corners to about 25 % of the current at ss_cold and ff_cold, which
+is why the settle phase is long.
+
 The divider bench
 -----------------
 The divider bench runs the whole VCO twice at tt, once with the schematic core and once with the
