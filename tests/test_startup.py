@@ -137,3 +137,37 @@ def test_a_dead_copy_early_is_ignored_but_not_after_the_opening():
     table["ifinal"] = np.where(table["time"] > 150 * NS, 0.0, table["ifinal"])
     figures, failures = post.tail_figures(table, 1.2, 5 * NS, 175 * NS)
     assert "tail_after_error_pct" not in figures and failures
+
+
+def copies_sweep():
+    ts = np.linspace(0.2, 1.3, 551)
+    return {"time": ts, "ifinal": 2e-3 + 1e-3 * (ts - 0.2), "ifixed": np.full_like(ts, 1.98e-3),
+            "ifixed_pinned": np.full_like(ts, 2e-3)}
+
+
+def test_settled_columns_follow_the_running_ts():
+    time = np.linspace(0, 10 * NS, 5)
+    table = {"time": time, "ts": np.array([0.7, 0.8, 0.9, 0.8, 0.7])}
+    columns = startup.settled_columns(table, copies_sweep(), 4e-12)
+    # ts moves 0.1 V in 2.5 ns, which 4 pF turns into 0.16 mA, taken off while ts rises
+    assert columns["ifinal"] == pytest.approx([2.5e-3 - 1.6e-4, 2.6e-3 - 1.6e-4, 2.7e-3, 2.6e-3 + 1.6e-4,
+                                               2.5e-3 + 1.6e-4], rel=1e-9)
+    assert columns["ifixed"] == pytest.approx(np.full(5, 1.98e-3))
+    assert columns["ifixed_pinned"] == pytest.approx(np.full(5, 2e-3))
+
+
+def test_a_ts_outside_the_copies_sweep_fails():
+    table = {"time": np.array([0.0, 1e-9]), "ts": np.array([0.8, 1.35])}
+    with pytest.raises(measure.MeasureError, match="outside"):
+        startup.settled_columns(table, copies_sweep(), 4e-12)
+    with pytest.raises(measure.MeasureError, match="capacitance"):
+        startup.settled_columns({"time": np.array([0.0, 1e-9]), "ts": np.array([0.8, 0.9])}, copies_sweep(), -4e-12)
+
+
+def test_copies_deck_sweeps_ts_and_holds_two_bypasses_closed():
+    class Setup:
+        vdd, header, netlist, leaves = 1.2, "header.spice", "cells.spice", ""
+    text = startup.copies_deck(Setup())
+    assert "dc vts_sweep 0.0 1.4 0.002" in text and "ac lin 1 1meg 1meg" in text
+    assert text.count("vhold_fast") == 2 and text.count("vhold_filtered") == 2
+    assert "vts_hold ts_hold 0 0.8" in text

@@ -1,15 +1,17 @@
 """Startup bench of VCO24: start from tank noise at enable, the tail's fast start, and a second enable.
 
 The deck is the top level of ip/vco.spice with the configured core and a 0 V source between the
-tail's ts and the core's. The tail's final current comes from copies of the tail, each fed from a
-reference of its own and enabled from the operating point on. One has its filter bypass held
-closed, so that its gate sits on its reference diode whatever its ts does, and its ts follows the
-running ts. A second pair, bypass closed and bypass open, at a fixed ts gives the share that the
-gate leakage across the filter resistor adds to the settled current.
+tail's ts and the core's. The tail's final current comes from copies of the tail in a DC deck of
+their own, each fed from a reference of its own. One has its filter bypass held closed, so that
+its gate sits on its reference diode, and is swept over ts, to be read at the running ts. A
+second pair, bypass closed and bypass open, at a fixed ts gives the share that the gate leakage
+across the filter resistor adds to the settled current.
 """
 
 import os
 import sys
+
+import numpy as np
 
 from vco24 import circuit, measure, post
 from vco24.bench import Setup, run, signoff_environment
@@ -23,9 +25,13 @@ ENABLE_NS = 5
 DISABLE_NS = 175
 AGAIN_NS = 225
 STOP_NS = 290
-VECTORS = (("tp", "v(tp)"), ("tn", "v(tn)"), ("itail", "i(vsense_ts)"), ("ifinal", "i(vsense_final)"),
-           ("filtered", "v(xtail.filtered)"), ("ifixed", "i(vsense_fixed)"), ("ifixed_pinned", "i(vsense_fixed_pinned)"))
+VECTORS = (("tp", "v(tp)"), ("tn", "v(tn)"), ("itail", "i(vsense_ts)"), ("ts", "v(ts)"),
+           ("filtered", "v(xtail.filtered)"))
+COPIES = (("ifinal", "i(vsense_final)"), ("ifixed", "i(vsense_fixed)"), ("ifixed_pinned", "i(vsense_fixed_pinned)"))
+# ts of the settled copy, from the disabled tail at vss to above the highest vdd
+SWEEP = (0.0, 1.4, 0.002)
 RUN_FILE = "startup_run.txt"
+COPIES_FILE = "startup_copies.txt"
 TANK_FILE = "startup.txt"
 
 
@@ -64,29 +70,6 @@ rtn vtune_drv vtune 10k
 cop op 0 50f
 con on 0 50f
 
-* settled copies of the tail, the bypass of two held closed from outside
-* A copy with its filter in would keep the step of ts at enable on its gate through Cgd for the
-* filter's microseconds, so the copy that follows ts sits on its reference diode instead.
-xtail_final vdd iref_final vdd ts_final vbp_final vss vco_tail
-vhold_fast xtail_final.fast 0 {vdd}
-vhold_filtered xtail_final.filtered 0 0
-iref_final iref_final 0 100u
-rref_final iref_final 0 100k
-cref_final iref_final 0 1p
-vsense_final ts_final ts_copy 0
-ecopy ts_copy 0 ts 0 1
-xtail_fixed vdd iref_fixed vdd ts_fixed vbp_fixed vss vco_tail
-iref_fixed iref_fixed 0 100u
-rref_fixed iref_fixed 0 100k
-vsense_fixed ts_fixed ts_hold 0
-xtail_fixed_pinned vdd iref_fixed_pinned vdd ts_fixed_pinned vbp_fixed_pinned vss vco_tail
-vhold_fast_pinned xtail_fixed_pinned.fast 0 {vdd}
-vhold_filtered_pinned xtail_fixed_pinned.filtered 0 0
-iref_fixed_pinned iref_fixed_pinned 0 100u
-rref_fixed_pinned iref_fixed_pinned 0 100k
-vsense_fixed_pinned ts_fixed_pinned ts_hold 0
-vts_hold ts_hold 0 {2 * vdd / 3:.6g}
-
 * tank noise, one gaussian source a side, 10 ps samples from enable on
 * trrandom gives its first sample at the operating point too, so the sources start with en.
 .param noise_rms=1e-6
@@ -118,6 +101,70 @@ reset""",
     ])
 
 
+def copies_deck(setup):
+    """The settled copies of the tail, the bypass of two held closed from outside, in a DC sweep of ts."""
+    vdd = setup.vdd
+    vectors = " ".join(vector for _, vector in COPIES)
+    return "\n".join([
+        "* VCO24 startup bench, settled copies of the tail",
+        f".include {setup.header}",
+        f".include {setup.netlist}",
+        setup.leaves.rstrip(),
+        f"""vvss vss 0 0
+vdd vdd 0 {vdd}
+xtail_final vdd iref_final vdd ts_final vbp_final vss vco_tail
+vhold_fast xtail_final.fast 0 {vdd}
+vhold_filtered xtail_final.filtered 0 0
+iref_final iref_final 0 100u
+rref_final iref_final 0 100k
+vsense_final ts_final ts_sweep 0
+vts_sweep ts_sweep 0 dc {2 * vdd / 3:.6g} ac 1
+xtail_fixed vdd iref_fixed vdd ts_fixed vbp_fixed vss vco_tail
+iref_fixed iref_fixed 0 100u
+rref_fixed iref_fixed 0 100k
+vsense_fixed ts_fixed ts_hold 0
+xtail_fixed_pinned vdd iref_fixed_pinned vdd ts_fixed_pinned vbp_fixed_pinned vss vco_tail
+vhold_fast_pinned xtail_fixed_pinned.fast 0 {vdd}
+vhold_filtered_pinned xtail_fixed_pinned.filtered 0 0
+iref_fixed_pinned iref_fixed_pinned 0 100u
+rref_fixed_pinned iref_fixed_pinned 0 100k
+vsense_fixed_pinned ts_fixed_pinned ts_hold 0
+vts_hold ts_hold 0 {2 * vdd / 3:.6g}
+.option num_threads=1 method=gear reltol=1e-4
+.control""",
+        f"dc vts_sweep {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}",
+        f"wrdata {COPIES_FILE} {vectors}",
+        "ac lin 1 1meg 1meg",
+        "let cts = -imag(i(vsense_final)) / (2 * pi * 1e6)",
+        "echo \"value cts $&cts\"",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def settled_columns(table, copies, capacitance):
+    """The settled copies' currents at each time of the run, read from their sweep at the running ts.
+
+    copies holds the sweep of ts as 'time' and the copies' currents, as read_table gives a DC sweep.
+    The tail's own capacitance at ts (its MIM above all) takes capacitance times dts/dt of the
+    running tail's current before the core sees it, so the settled copy that follows ts gives up
+    the same.
+    """
+    sweep = copies["time"]
+    low, high = float(table["ts"].min()), float(table["ts"].max())
+    if low < sweep[0] or high > sweep[-1]:
+        raise measure.MeasureError(f"ts runs from {low:.3g} to {high:.3g} V, outside the copies' sweep "
+                                   f"{sweep[0]:.3g} to {sweep[-1]:.3g} V")
+    if not capacitance > 0:
+        raise measure.MeasureError(f"the tail's capacitance at ts reads {capacitance!r} F")
+    slope = np.gradient(table["ts"], table["time"])
+    columns = {"ifinal": np.interp(table["ts"], sweep, copies["ifinal"]) - capacitance * slope}
+    for name in ("ifixed", "ifixed_pinned"):
+        columns[name] = np.full_like(table["time"], copies[name][0])
+    return columns
+
+
 def write_tank(table, path, stop):
     """tp and tn of the first enable in wrdata's layout, for the datasheet's start-up plot."""
     keep = table["time"] <= stop
@@ -134,11 +181,14 @@ def main():
     try:
         setup = Setup(os.getcwd(), workdir, header, netlist, vdd)
         setup.leaves = circuit.leaf_includes(netlist, setup.root)
+        capacitance = run(setup, "startup_copies", copies_deck(setup))["cts"]
+        copies = measure.read_table(os.path.join(workdir, COPIES_FILE), [name for name, _ in COPIES])
         run(setup, "startup", deck(setup))
         with open(os.path.join(workdir, "startup.log")) as handle:
             if "Transient op finished" in handle.read():
                 print("startup: an operating point converged only by ngspice's transient fallback")
         table = measure.read_table(os.path.join(workdir, RUN_FILE), [name for name, _ in VECTORS])
+        table.update(settled_columns(table, copies, capacitance))
         write_tank(table, os.path.join(workdir, TANK_FILE), DISABLE_NS * NS)
         figures, failures = post.startup_run_figures(table, vdd, ENABLE_NS * NS, DISABLE_NS * NS, AGAIN_NS * NS)
     except (OSError, measure.MeasureError) as error:
