@@ -1,4 +1,6 @@
 import math
+import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -115,3 +117,35 @@ def test_offsets_of_a_sweep_and_of_one_offset():
     assert len(offsets) == 13
     assert offsets[0] == pytest.approx(1e4) and offsets[4] == pytest.approx(1e5) and offsets[-1] == pytest.approx(1e7)
     assert list(phasenoise.offsets_of(1e6)) == [1e6]
+
+
+def test_a_core_with_coupled_nmos_gates_kicks_and_freezes_them():
+    text = (pathlib.Path(__file__).parent / "cases" / "core_coupled_gates.spice").read_text()
+    kicked, top = isf.core_nets(text)
+    assert kicked == isf.KICKED + ("np",)
+    assert top["np"] == "xcore.np" and top["nn"] == "xcore.nn"
+    assert isf.MIRROR["np"] == "nn" and isf.MIRROR["nn"] == "np"
+
+
+def test_a_core_with_direct_nmos_gates_keeps_the_plain_nets():
+    text = (pathlib.Path(__file__).parent / "cases" / "core_coupled_gates.spice").read_text()
+    lines = [line for line in text.splitlines() if not re.match(r"x(cn|md|rf)\d", line)]
+    direct = re.sub(r"\bnn\b", "tp", re.sub(r"\bnp\b", "tn", "\n".join(lines)))
+    kicked, top = isf.core_nets(direct)
+    assert kicked == isf.KICKED and top == isf.TOP_NET
+
+
+def test_a_core_with_one_coupled_gate_fails():
+    text = (pathlib.Path(__file__).parent / "cases" / "core_coupled_gates.spice").read_text()
+    with pytest.raises(MeasureError):
+        isf.core_nets(re.sub(r"\bnn\b", "nx", text))
+
+
+def test_a_net_with_no_kicked_node_or_mirror_has_no_sensitivity():
+    at = np.linspace(0, 2 * math.pi, 16, endpoint=False)
+    sensitivity = {"dp": (at, np.sin(at))}
+    assert isf.sensitivity_at(sensitivity, at, "dp") == pytest.approx(np.sin(at))
+    assert isf.sensitivity_at(sensitivity, at, "dn") == pytest.approx(np.sin(at - math.pi), abs=0.05)
+    assert not isf.sensitivity_at(sensitivity, at, "vbp").any()
+    with pytest.raises(MeasureError):
+        isf.sensitivity_at(sensitivity, at, "np")

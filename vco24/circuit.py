@@ -69,6 +69,16 @@ def schematic_core(text, name, divider=True):
     return "\n".join([f".subckt {name} {' '.join(CORE_PORTS)}", *kept, f".ends {name}", ""])
 
 
+def core_nets(text):
+    """Every net of the vco_core subcircuit in text, ports included."""
+    header, body = subckt(text, "vco_core")
+    nets = set(header[2:])
+    for line in body:
+        if line.lower().startswith("x"):
+            nets.update(split_instance(line)[1])
+    return nets
+
+
 def noisy_devices(core_text):
     """MOS and rppd instances of a core text: (name, nodes, cell, parameters)."""
     devices = []

@@ -12,7 +12,7 @@ import os
 
 import numpy as np
 
-from vco24 import measure, noise
+from vco24 import circuit, measure, noise
 from vco24.bench import pwl, run, vco_deck
 
 NS = 1e-9
@@ -27,19 +27,31 @@ SOLO = ("ts",)
 # kicked and frozen nets of the core, as named at the top level of the bench
 TOP_NET = {"ts": "ts_core", "tp": "tp", "tn": "tn", "vbp": "vbp_core", "vss": "0",
            "dp": "xcore.dp", "dn": "xcore.dn", "gp": "xcore.gp", "gn": "xcore.gn"}
+# AC-coupled NMOS gates (np drives Mn1, nn Mn2), kicked and frozen only in a core that has them
+GATE_NETS = ("np", "nn")
 # the other side of each net, half a period away
-MIRROR = {"dp": "dn", "dn": "dp", "gp": "gn", "gn": "gp", "tp": "tn", "tn": "tp", "ts": "ts"}
+MIRROR = {"dp": "dn", "dn": "dp", "gp": "gn", "gn": "gp", "tp": "tn", "tn": "tp", "ts": "ts", "np": "nn", "nn": "np"}
 # nets taken as AC ground in the sensitivity of a source
 QUIET = {"vss", "vbp"}
 
 # pilot schedule in ns
-PILOT = {"frequency": (50, 60), "tp": 60, "recovery_end": 75, "dp": 75, "gp": 77, "ts": 79,
+PILOT = {"frequency": (50, 60), "tp": 60, "recovery_end": 75, "dp": 75, "gp": 77, "ts": 79, "np": 81,
          "base": (85, 95), "vbp_step": 95, "vbp": (125, 133), "tail_step": 133, "tail": (141, 150), "stop": 151}
-PILOT_CHARGE = {"tp": 60e-15, "dp": 20e-15, "gp": 5e-15, "ts": 20e-15}
+PILOT_CHARGE = {"tp": 60e-15, "dp": 20e-15, "gp": 5e-15, "ts": 20e-15, "np": 20e-15}
 VBP_STEP = 0.01
 TAIL_STEP = 20e-6
 SETTLE_NS = 60
 WINDOW_CYCLES = 4
+
+def core_nets(core_text):
+    """Kicked nodes and the frozen nets (core name to top-level name) of a schematic core."""
+    inner = circuit.core_nets(core_text)
+    gates = [net for net in GATE_NETS if net in inner]
+    if gates and len(gates) != len(GATE_NETS):
+        raise measure.MeasureError(f"the core has {' '.join(gates)} but not both of {' '.join(GATE_NETS)}")
+    kicked = KICKED + ((GATE_NETS[0],) if gates else ())
+    return kicked, {**TOP_NET, **{net: f"xcore.{net}" for net in gates}}
+
 
 def kick_source(name, net, times, charges):
     """Triangular current pulses into net, each of the given charge, peaked at its time."""
@@ -53,21 +65,22 @@ def kick_source(name, net, times, charges):
 def pilot(setup, core_name, core_text, tag):
     """Frequency, node capacitances, amplitude recovery and bias sensitivities of one core."""
     p = PILOT
-    kicks = "\n".join(kick_source(f"ik_{node}", TOP_NET[node], [p[node] * NS], [PILOT_CHARGE[node]]) for node in KICKED)
+    kicked, top = core_nets(setup.core_text)
+    kicks = "\n".join(kick_source(f"ik_{node}", top[node], [p[node] * NS], [PILOT_CHARGE[node]]) for node in kicked)
     tail = f"ipert_ts 0 ts_core {pwl([(0, 0), (p['tail_step'] * NS, 0), (p['tail_step'] * NS + 1e-10, TAIL_STEP)])}"
     vbp = pwl([(0, 0), (p["vbp_step"] * NS, 0), (p["vbp_step"] * NS + 1e-10, VBP_STEP)])
-    nets = ["tp", "tn"] + [TOP_NET[node] for node in KICKED if node != "tp"]
+    nets = ["tp", "tn"] + [top[node] for node in kicked if node != "tp"]
     control = "\n".join([
         "save " + " ".join(f"v({net})" for net in nets) + " i(vsense_ts)",
         f"tran 2p {p['stop']}n",
         f"wrdata pilot_{tag}.txt " + " ".join(f"v({net})" for net in nets),
     ])
     run(setup, f"pilot_{tag}", vco_deck(setup, core_name, core_text, f"divider bench, pilot, {tag}", kicks + "\n" + tail, control, vbp))
-    table = measure.read_table(os.path.join(setup.workdir, f"pilot_{tag}.txt"), ["tp", "tn"] + [n for n in KICKED if n != "tp"])
-    return pilot_figures(table, tag)
+    table = measure.read_table(os.path.join(setup.workdir, f"pilot_{tag}.txt"), ["tp", "tn"] + [n for n in kicked if n != "tp"])
+    return pilot_figures(table, tag, kicked)
 
 
-def pilot_figures(table, tag):
+def pilot_figures(table, tag, kicked=KICKED):
     """Figures of a pilot run from its waveforms."""
     p = PILOT
     time, tank = table["time"], table["tp"] - table["tn"]
@@ -83,7 +96,7 @@ def pilot_figures(table, tag):
     f0 = frequency(p["frequency"])
     period = 1 / f0
     capacitance, swing = {}, {}
-    for node in KICKED:
+    for node in kicked:
         signal = table[node]
         t = p[node] * NS
         after = t + 2 * KICK_HALF_WIDTH_PS * 1e-12
@@ -131,7 +144,7 @@ def kick_plan(pilot_figures):
     spacing = math.ceil(pilot_figures["recovery"] / period + WINDOW_CYCLES + 1) * period
     edges = pilot_figures["crossing"]
     anchor = edges[edges < PILOT["tp"] * NS][-1]
-    others = [node for node in KICKED if node not in SOLO]
+    others = [node for node in pilot_figures["capacitance"] if node not in SOLO]
     order = [(node, j) for node in SOLO for j in range(PHASES)] + [(node, j) for j in range(PHASES) for node in others]
     plan = []
     for index, (node, j) in enumerate(order):
@@ -150,15 +163,16 @@ def kicked_pair(setup, core_name, core_text, tag, plan, stop, cycle=None):
     """
     step = f"{STEP_PS:g}p"
     frozen_times = [t for node, t, _ in plan if node == "dp"]
-    frozen_nets = sorted(set(TOP_NET.values()) - {"0"})
+    _, top = core_nets(setup.core_text)
+    frozen_nets = sorted(set(top.values()) - {"0"})
     cycle_times, cycle_nets = cycle if cycle else ([], [])
     results = {}
     for kind in ("reference", "kicked"):
         sources = []
-        for node in KICKED:
+        for node in dict.fromkeys(n for n, _, _ in plan):
             times = [t for n, t, _ in plan if n == node]
             charges = [q if kind == "kicked" else 0.0 for n, _, q in plan if n == node]
-            sources.append(kick_source(f"ik_{node}", TOP_NET[node], times, charges))
+            sources.append(kick_source(f"ik_{node}", top[node], times, charges))
         saved = sorted(set(frozen_nets) | set(cycle_nets))
         lines = [f"save v(tp) v(tn) i(vsense_ts) " + " ".join(f"v({net})" for net in saved),
                  f"tran {step} {stop / NS:.6g}n 0 {step}",
@@ -181,8 +195,8 @@ def kicked_pair(setup, core_name, core_text, tag, plan, stop, cycle=None):
         values = {kind: future.result() for kind, future in futures.items()}
     frozen = []
     for j in range(len(frozen_times)):
-        frozen.append({net: values["reference"][f"f{j}_{top.replace('.', '_')}"] if top != "0" else 0.0
-                       for net, top in TOP_NET.items()})
+        frozen.append({net: values["reference"][f"f{j}_{name.replace('.', '_')}"] if name != "0" else 0.0
+                       for net, name in top.items()})
     cycle_values = [{net: values["reference"][f"c{j}_{net.replace('.', '_')}"] for net in cycle_nets}
                     for j in range(len(cycle_times))]
     return frozen, values["reference"]["itail"], cycle_values
@@ -198,7 +212,7 @@ def sensitivities(setup, tag, plan, f0):
     shifts = noise.kick_shifts(ref["time"], tank_ref, kick["time"], tank_kick, times, window, f0)
     phases = noise.cycle_phases(ref["time"], tank_ref, times)
     result = {}
-    for node in KICKED:
+    for node in dict.fromkeys(n for n, _, _ in plan):
         pick = [i for i, (n, _, _) in enumerate(plan) if n == node]
         charges = np.array([plan[i][2] for i in pick])
         result[node] = (phases[pick], shifts[pick] / charges)
