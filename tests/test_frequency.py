@@ -160,3 +160,13 @@ def test_error_of_a_missing_frequency_fails():
         frequency.error_pct(2.4e9, 0.0)
     with pytest.raises(MeasureError):
         frequency.error_pct(float("nan"), 2.4e9)
+
+
+def test_held_core_nets_are_the_coupled_nmos_gates():
+    case = os.path.join(os.path.dirname(__file__), "cases", "core_coupled_gates.spice")
+    with open(case) as handle:
+        assert frequency.held_core_nets(handle.read()) == ["np", "nn"]
+    with open(os.path.join(os.path.dirname(__file__), "..", "ip", "vco_core.spice")) as handle:
+        text = handle.read()
+    held = frequency.held_core_nets(text)
+    assert "dp" not in held and "dn" not in held

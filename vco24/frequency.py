@@ -60,12 +60,19 @@ def tank_lines(vco_text, j):
     return lines
 
 
-def block_deck(setup, cycle, coupled):
+def held_core_nets(core_text):
+    """The core's AC-coupled inner nets that the half circuit does not drive, such as NMOS gates
+    coupled through a MIM, which the block deck holds at their cycle value through 1 H."""
+    driven = {name.split(".")[1] for pair in HALF[1:] for name in pair}
+    return [net for net in circuit.coupled_nets(core_text, "vco_core") if net not in driven]
+
+
+def block_deck(setup, cycle, coupled, core_held=()):
     """.op and .ac of the core and the tank's blocks held at each point of the cycle.
 
     The core gets three copies a point, each driving one half-circuit node differentially, so
-    that the columns of its 3 x 3 admittance come out together. AC-coupled nets of the buffer are
-    held through 1 H, at their DC value only.
+    that the columns of its 3 x 3 admittance come out together. AC-coupled nets of the buffer and
+    of the core (core_held) are held through 1 H, at their DC value only.
     """
     lines = [f"* VCO24 model bench, blocks along the cycle", f".include {setup.header}", f".include {setup.netlist}",
              setup.leaves.rstrip(), f".include {os.path.join(setup.root, 'ip', 'vco_coil.spice')}",
@@ -83,6 +90,9 @@ def block_deck(setup, cycle, coupled):
                     drive = f" ac 1{sign}" if row == column else ""
                     lines.append(f"vd{j}_{column}_{row}_{side} {node} 0 dc {point[name]:.6g}{drive}")
                 reads.append((f"y{j}_{row}_{column}", f"vd{j}_{column}_{row}_0"))
+            for net in core_held:
+                lines += [f"lc{j}_{column}_{net} {core}.{net} nc{j}_{column}_{net} 1",
+                          f"vc{j}_{column}_{net} nc{j}_{column}_{net} 0 dc {point['xcore.' + net]:.6g}"]
         lines += tank_lines(setup.vco_text, j)
         lines += [f"vk{j}_tp k{j}_tp 0 dc {point['tp']:.6g} ac 1", f"vk{j}_tn k{j}_tn 0 dc {point['tn']:.6g} ac 1 180",
                   f"rk{j}_vtune vtune_drv k{j}_vtune 10k", f"ck{j}_op k{j}_op 0 50f", f"ck{j}_on k{j}_on 0 50f"]

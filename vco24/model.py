@@ -39,8 +39,9 @@ def main():
         period = 1 / pilot["f0"]
         _, _, stop = isf.kick_plan(pilot)
         times = stop - 2 * period + np.arange(frequency.CYCLE_POINTS) * period / frequency.CYCLE_POINTS
+        core_held = frequency.held_core_nets(setup.core_text)
         nets = ["tp", "tn", *frequency.CORE_HELD, *(net for pair in frequency.HALF[1:] for net in pair)] + \
-            [f"xbuf.{net}" for net in coupled]
+            [f"xbuf.{net}" for net in coupled] + [f"xcore.{net}" for net in core_held]
 
         # noise: frozen densities weighted by dphi/dq
         result = phasenoise.phase_noise(setup, "vco_core", "", setup.core_text, "model", pilot, phasenoise.CURVE, (times, nets))
@@ -50,7 +51,7 @@ def main():
         reference = measure.read_table(os.path.join(workdir, "reference_model.txt"), ["tp", "tn"])
         tank = reference["tp"] - reference["tn"]
         theta = frequency.peak_phases(reference["time"], tank, times)
-        values = run(setup, "blocks_model", frequency.block_deck(setup, result["cycle"], coupled))
+        values = run(setup, "blocks_model", frequency.block_deck(setup, result["cycle"], coupled, core_held))
         model = frequency.half_circuit(values, theta)
         first, scale = model.solve()
         tank_cycle = [point["tp"] - point["tn"] for point in result["cycle"]]
