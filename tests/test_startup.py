@@ -168,6 +168,6 @@ def test_copies_deck_sweeps_ts_and_holds_two_bypasses_closed():
     class Setup:
         vdd, header, netlist, leaves = 1.2, "header.spice", "cells.spice", ""
     text = startup.copies_deck(Setup())
-    assert "dc vts_sweep 0.0 1.4 0.002" in text and "ac lin 1 1meg 1meg" in text
+    assert "dc vts_sweep -0.1 1.4 0.002" in text and "ac lin 1 1meg 1meg" in text
     assert text.count("vhold_fast") == 2 and text.count("vhold_filtered") == 2
     assert "vts_hold ts_hold 0 0.8" in text

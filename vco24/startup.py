@@ -28,8 +28,8 @@ STOP_NS = 290
 VECTORS = (("tp", "v(tp)"), ("tn", "v(tn)"), ("itail", "i(vsense_ts)"), ("ts", "v(ts)"),
            ("filtered", "v(xtail.filtered)"))
 COPIES = (("ifinal", "i(vsense_final)"), ("ifixed", "i(vsense_fixed)"), ("ifixed_pinned", "i(vsense_fixed_pinned)"))
-# ts of the settled copy, from the disabled tail at vss to above the highest vdd
-SWEEP = (0.0, 1.4, 0.002)
+# ts of the settled copy, from just below vss, where the disabled tail holds it, to above the highest vdd
+SWEEP = (-0.1, 1.4, 0.002)
 RUN_FILE = "startup_run.txt"
 COPIES_FILE = "startup_copies.txt"
 TANK_FILE = "startup.txt"
