@@ -235,3 +235,137 @@ no further review was held.
        crossing origins (tests/test_halfcircuit.py). The kit's DRC deck that signoff runs holds
        LU.b and the wide-metal rules, so no script of the project measures them again.
      - The faults check of signoff/vco_core.toml (lvs). The model's tests in pytest.
+
+Findings of the review of the drawn VCO
+---------------------------------------
+
+The drawn VCO and the plan for its next steps (a quiet bias with a fourth attempt at the
+mechanism, the tail and buffer drawn, a quadrature mode) went to one reviewer who had no part in
+them (W1 to W5). W3 and W5 belong to the quadrature mode, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A switch across the filter resistor leaves the filter capacitor on the gate, and the
+       100 uA reference alone pulls it from vdd at enable, about 10 ns per pF.
+     - serious
+     - The fast start moves the gate's charge itself: a boost diode 12 times the reference for
+       about 15 ns, then the reference diode with the filter resistor bypassed, then the filter.
+       The delays reset while en is low (design note, "Tail, filter and fast start").
+     - Rows startup, faststart_open, tail_open_error, tail_after_error and restart (the second
+       enable) at every corner on the startup bench. The tail's own analog configuration at
+       ss_hot is not built yet, since the tail is not drawn.
+   * - W2
+     - Filtering alone can't put the bias 10 dB below the core's own devices, and the plan's
+       path from the tail current to the frequency had not been measured.
+     - serious
+     - The model prints k_tail and k_vbp at every corner and the bias group against the core
+       group. A pilot found the tank common mode's path to carry about -3.6 of the -8.2 MHz/mA
+       of k_tail at ff_cold, the rest coming from the core, and a varactor biased apart from the
+       tank cut k_tail only to -7.5 MHz/mA there (design note, "Frequency sensitivity to the
+       bias"). It was not taken.
+     - Row bias_margin at every corner (model bench), pending with its best figure. The pilot
+       runs are recorded in the design note.
+   * - W3
+     - The quadrature pair leaves the band and its sense is not set by wiring.
+     - serious
+     - A phase-shifting coupling network biased from vbn, with the band margin in the shared
+       varactor and bank.
+     - Not built yet (quadrature mode: quad_edges, the sense rows and the coupling-sense fault).
+   * - W4
+     - Nothing failed if the fast start broke, and the buffer's locked row named the wrong
+       corner.
+     - serious
+     - Rows for the opening of the fast-start path and the tail current then and after it, the
+       bias-group row on the model, and a planted delay that never ends. The buffer's locked row
+       is at ff_cold.
+     - tests/faults/faststart_stuck.patch, aimed at faststart_open on the startup bench. The
+       buffer's configuration is not built yet, since the buffer is not drawn.
+   * - W5
+     - The quadrature configuration would double CI's time.
+     - serious
+     - The configurations run side by side in make test, each in its own folder.
+     - The README's CPU table from a whole run. The quadrature part is not built yet.
+
+Findings of the review of the tail's fast start
+-----------------------------------------------
+
+The tail's new topology (the design note's "Tail, filter and fast start") went to one reviewer
+who read only the specification and the design note (T1 to T9). The figures of the failing
+cases are the reviewer's own estimates from small decks on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The gate leakage of the tail and the vbp mirror flows through the 1.2 MOhm filter
+       resistor and offsets the settled current: about 0.4 % at tt and 0.9 % at ff_cold_wcs,
+       and up to 1.3 % for fast MOS at 85 C. The filter takes microseconds to settle, so the
+       bench can't wait for it.
+     - serious
+     - The startup bench's final current takes the leakage's share from a pair of settled
+       tail copies (bypass open and closed) at a fixed ts, so the error at the opening holds
+       the whole offset. A smaller resistor is the fix if a corner misses.
+     - Rows tail_open_error and tail_after_error at every corner, and the crossings record
+       (fast MOS at 85 C among them).
+   * - T2
+     - With the filter alone, the bias group at ff_cold stays at most about 2.6 dB below the
+       core group.
+     - serious
+     - Confirmed (see W2). The sensitivity cut did not reach ff_cold, and divider_benefit
+       limits how quiet the bias may be at tt (design note, "Phase noise of the bias").
+     - Row bias_margin at every corner, pending with its best figure.
+   * - T3
+     - The boost's resistor sets a current that follows vg, so the boost lands about 28 % low
+       at ss_hot, and t90 there (46.4 ns) misses the 40 ns budget.
+     - serious
+     - Not fixed: t90 meets the 50 ns row with margin, and the budget miss is recorded. A boost
+       sink that tracks the reference is the fix.
+     - Row startup at every corner; the design note's budgets missed.
+   * - T4
+     - With the source's 100 kOhm kept on iref while en is low, the supply current misses
+       1 uA by 6 to 13 times.
+     - serious
+     - None in the circuit. The off bench switches the 100 kOhm off with the sink, as a
+       reference that is disabled with the VCO would be (finding V3), and the datasheet says so.
+     - Row off_current at tt (off bench).
+   * - T5
+     - An en glitch shorter than the delays' reset time moves vg through the enable switch but
+       leaves the bypass open, so the tail recovers over the filter's microseconds.
+     - serious
+     - Not fixed: en is a static control. A latched enable that releases only when both delays
+       are reset is the fix.
+     - Not covered by a run. Listed in signoff/pending.
+   * - T6
+     - The second enable prints only t90, not its opening and errors.
+     - minor
+     - Not fixed, because the run would grow by about 60 ns at every corner.
+     - Row restart at every corner.
+   * - T7
+     - ss_cold_bcs and ff_cold_wcs have no startup run in the note.
+     - minor
+     - Run at both.
+     - The startup rows hold at all six corners of signoff/vco.toml.
+   * - T8
+     - The 0.59 % error at the opening at tt is not explained.
+     - minor
+     - It is the gate leakage's share (T1), which the reviewer estimates at 0.43 % at tt.
+     - Row tail_open_error.
+   * - T9
+     - Older paragraphs of the design note still describe the unfiltered gate.
+     - minor
+     - Rewritten.
+     - The design note.

@@ -72,9 +72,10 @@ The bench now lists all five leaves in ``cell``.
 NMOS not in triode at the crossings
 -----------------------------------
 The technique wants each NMOS in triode at the tank crossing that its drain is heading into.
-In the core as built, Vdsat - Vds there is -292 mV at tt and -376 mV at ss_cold (osc,
-nmos_triode_depth_mv), so the NMOS pair is saturated at the crossings and the row
-triode_crossing is missed at every corner. Three attempts were made and recorded:
+In the core of R2 and R3 (NMOS gates on the tank, Ccpl 3 pF, 2.5 mA), Vdsat - Vds there is
+-292 mV at tt and -376 mV at ss_cold (osc, nmos_triode_depth_mv), so the NMOS pair is saturated
+at the crossings and the row triode_crossing is missed at every corner. Four attempts were made
+and recorded:
 
 1. The architecture's bias (NMOS gates DC-coupled to the tank, Rdc across Ccpl) with Ccpl of
    0.4 to 1.5 pF and Rdc of 150 Ohm to 5 kOhm, in prototype runs with an ideal tail at 3.1 GHz.
@@ -97,10 +98,170 @@ triode_crossing is missed at every corner. Three attempts were made and recorded
    mean of at least about 0.24 V, because the drain can't swing below ground. Meeting both
    takes a drain lag of about 13 degrees, and the smaller Ccpl that gives it removes the
    loop-gain margin at ss_hot, where the tank Q is lowest.
+4. The third attempt's bias with more current: a 4 mA tail (152 fingers), wider PMOS and a
+   larger Cb to keep alpha without Cg at 0.9, then the NMOS length, the diode width, Ccpl and
+   Cg one at a time. The table below holds every candidate. Each was run in a scratch copy of
+   the tree with only the named sizes changed, always on the schematic core. The triode depth,
+   alpha and tail current come from ``signoff sim signoff/vco.toml core_ac --corner CORNER
+   --schematic``, the swing and t90 at ss_hot from ``startup --corner ss_hot --schematic``
+   (from ``osc`` where marked), and the core group and divider_benefit from ``signoff sim
+   signoff/vco.toml divider --corner tt``. The core group is every MOS and rppd of vco_core,
+   and its benefit is the power sum of their terms without Cg less that with Cg.
 
-The runs of all three attempts were made in scratch folders and are not kept in the project.
+The runs of the four attempts were made in scratch folders and are not kept in the project.
+The fourth attempt's chosen core (4f) was drawn in a scratch copy, where signoff/vco_core.toml
+passed, but it was not taken (see the end of this section), and ip/vco_core.spice is still the
+R3 core.
 
-The row stays in signoff/pending with its best figure on the core as built.
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Sizes and bias
+     - Tail (mA)
+     - Triode depth, tt / ff_cold / ss_cold (mV)
+     - Swing (Vpp) / t90 (ns), ss_hot
+     - Core group / divider_benefit, tt (dB)
+   * - R3 core
+     - NMOS gates on the tank, Ccpl 3 pF, NMOS 64 um, PMOS 80 um, L 0.13 um
+     - 2.53
+     - -297 / not run / not run
+     - not run
+     - 1.39 / 3.51
+   * - 4a
+     - third attempt at today's tail: gates through 1 pF, 120 um diode (L 0.13 um) from each
+       gate to its tank node, fed from ts through rppd 1 um by 46 um, NMOS 64 um, PMOS 80 um,
+       Ccpl 2 pF, Rdc 94 Ohm, Cb 1.35 pF, Cg 5 um
+     - 2.55
+     - -6.3 / not run / not run
+     - not run
+     - not run
+   * - 4b
+     - 4a with 152 tail fingers, PMOS 128 um, Rdc rppd 5.5 um by 1 um, Cb 2.1 pF, Cg 6.2 um
+     - 4.03
+     - -3.4 / not run / not run
+     - not run
+     - not run
+   * - 4c
+     - 4b with Ccpl 1.5 pF
+     - 4.03
+     - +22.4 / not run / not run
+     - not run
+     - not run
+   * - 4d
+     - 4b with a 60 um diode
+     - 4.04
+     - +14.6 / not run / not run
+     - not run
+     - not run
+   * - 4e
+     - 4b with a 30 um diode
+     - 4.04
+     - +31.3 / not run / not run
+     - not run
+     - not run
+   * - 4f (chosen)
+     - 4b with NMOS 96 um at L 0.2 um
+     - 4.04
+     - +55.4 / +55.8 / +54.5
+     - 1.374 / 41.4
+     - 4.11 / 4.00
+   * - 4g
+     - 4f with a 40 um diode
+     - 4.04
+     - +82.2 / +79.8 / +75.4
+     - 1.299 / 42.0
+     - 0.24 / 3.35
+   * - 4h
+     - 4f with Cg 9 um (alpha 0.75)
+     - 4.04
+     - +60.9 / +59.8 / +60.1
+     - 1.208 / 54.3, start-up missed
+     - 5.11 / 8.12
+   * - 4i
+     - 4h with gate resistors of 1 um by 3 um
+     - 4.04
+     - +60.0 / not run / not run
+     - 1.190 / 55.1, start-up missed
+     - not run
+   * - 4j
+     - 4f with Cg 7.6 um (alpha 0.79)
+     - 4.04
+     - +58.2 / +57.7 / +57.3
+     - 1.304 / 46.9
+     - 4.23 / 5.86
+   * - 4k
+     - 4f with PMOS 160 um at L 0.18 um, Cb 2.9 pF, Cg 7.2 um
+     - 4.03
+     - +63.4 / not run / not run
+     - 1.170 (osc) / not run, alpha without Cg 0.895
+     - not run
+   * - 4l
+     - 4k with Cb 3.3 pF, Cg 7.6 um
+     - 4.03
+     - +63.9 / not run / not run
+     - 1.140 / 60.1, start-up missed
+     - not run
+   * - 4m
+     - 4f with an 80 um diode
+     - 4.04
+     - +65.6 / +64.9 / +62.5
+     - 1.351 / 41.7
+     - 3.57 / 4.01
+
+More current alone did not reach triode (4b), because the tank common mode rose with the NMOS
+Vgs and took back the larger quadrature drop across Ccpl. The longer NMOS did. With L 0.2 um
+the tank common mode fell by 50 mV and the drain at the crossing by 65 mV, while vdsat there
+stayed at 0.22 to 0.23 V (core_ac transients of 4b and 4f at tt), and 4f is in triode by about
+55 mV at every corner of the configuration (+54.6 mV at ff_cold_wcs, +58.9 mV at ss_hot, +54.9 mV at ss_cold_bcs) while the
+4 mA tail keeps 1.37 Vpp at ss_hot. Its drain-pair conductance stays positive, least 1.73 mS
+without Cg at ff_cold_wcs, and start-up takes at most 41.4 ns (ss_hot, 24.2 to 31.1 ns at the
+other five corners).
+
+The core group's benefit of 4f (4.1 dB) rests on flicker terms. With Cg each PMOS gives
+-128.4 dBc/Hz of flicker against -121.5 dBc/Hz without, and each NMOS -148.6 against
+-133.1 dBc/Hz. These terms follow the cycle mean of dphi/dq, which is a near cancellation, and
+they shrink with the diode's width. The core group gains 4.1 dB with the 120 um diode, 3.6 dB
+with 80 um (4m) and only 0.24 dB with 40 um (4g), where each PMOS gives -122.5 dBc/Hz of
+flicker with Cg as well as without. Note also that the benefit comes from a noisier plain core
+more than from a quieter divided one. The core group with Cg is -120.4 dBc/Hz in 4f against
+-122.8 dBc/Hz in the R3 core, and without Cg -116.2 against -121.4 dBc/Hz.
+
+The total phase noise at tt got worse, -113.3 dBc/Hz with Cg against -118.6 dBc/Hz in the
+R3 core, because the bias term grew to -114.4 dBc/Hz. The frequency of 4f moves by
+-6.0 MHz/mA of tail current and +11.1 MHz/V of vbp (divider bench pilot), against -9.8 MHz/mA
+and +25.1 MHz/V for the same core without Cg. A stronger divider lowers both (4h: -2.9 MHz/mA
+and +0.6 MHz/V, -117.4 dBc/Hz) but costs start-up.
+
+In the start-up runs at ss_hot of 4f and 4h the tank reaches 1 % of its final swing 33 ns and
+42 ns after enable, and 90 % only 8 ns and 12 ns later. So t90 is mostly bias settling, as
+in the R3 core, and the 152 tail fingers add about half again to the gate capacitance that the
+100 uA reference pulls down from vdd. The two were not measured apart.
+
+The band moves down. Code 4 at vtune 0.6 V runs at 2.378 GHz at tt against 2.470 GHz with the
+R3 core (osc --schematic, both), so the bank's trim pair must shrink by about 90 MHz worth of
+capacitance before the top of the band holds at ss_hot. tune was not run. The VCO takes
+6.12 mW at tt with the buffer and the reference (osc --schematic).
+
+Rdc of 4f is 59.9 Ohm at tt (rppd 5.5 um by 1 um, .op in a scratch deck), above the 57.4 Ohm of
+1/(alpha gmp) without Cg at ff_cold_wcs, and yet the drain-pair conductance without Cg stays
+positive there (1.73 mS). A lower Rdc was not tried.
+
+The divider bench now kicks np at its 16 phases too and freezes np and nn, since the gate
+diodes and their feed resistors end there.
+
+4f was not taken, because its benefit did not survive a change of the tank around it. The
+divider bench run on 4f with the tail's gate filter of 6 pF and every leaf schematic (``signoff
+sim signoff/vco.toml divider --corner tt --schematic`` in a scratch copy) gave a core group of
+-118.4 dBc/Hz with Cg against -119.2 dBc/Hz without, a benefit of -0.81 dB, and divider_benefit
+of 0.17 dB. Its frequency was 2.378 GHz there against 2.344 GHz with the extracted varactor and
+bank, and the cycle means of dphi/dq moved (dp from 4.7e10 to 7.0e10 rad/C, np from -0.8e10 to
++2.7e10 rad/C), which sets the flicker terms that the benefit rests on. Its drawing also
+ran at 2.307 GHz at tt (osc, core extracted), 93 MHz below the band's floor at code 4, so the
+bank would have needed a new trim at every corner. The triode row is met by 4f on the schematic
+(+55 mV at every corner) and the core group's own benefit is not, so both rows stay pending with
+the R3 core's figures, and 4f is the starting point of a fifth attempt, which must show its
+benefit with the core, the varactor and the bank extracted.
 
 Divider cost phase noise
 ------------------------
@@ -347,3 +508,40 @@ The first ``make noise-curves`` stopped at tt with "no value o0_xmn1_w in the lo
 of offsets the bench took the white density in a .noise of one point, and ngspice returns a
 one-point result as a scalar that its index s[0] can't read. The white point is now the first
 of a two-point sweep, as in the bench's single-offset case, and a test checks both forms.
+
+Divider benefit lost to a quiet bias
+------------------------------------
+The first filtered tail, 1.2 MOhm and a 6 pF MIM on the tail gate, put the worst corner at
+-121.0 dBc/Hz (model, ff_cold), 7.7 dB better than R3, but divider_benefit fell from 3.51 dB
+to 1.17 dB (divider bench at tt), below its 2 dB, because most of the benefit was the bias term
+that the filter removed. The core's own devices gained 0.96 dB. The filter was traded against
+divider_benefit (design note, "Phase noise of the bias").
+
+Fast start missed 1 % with a small filter capacitor
+---------------------------------------------------
+The first trade kept the 1.2 MOhm and shrank the MIM to 0.3 pF, which gave divider_benefit
+2.81 dB. The startup bench then gave a tail current 5.1 % off its final value after the opening
+at ff_cold_wcs and 2.0 % at ss_hot (``signoff sim signoff/vco.toml startup``), against 1 %. The
+bypass's charge, which its dummies cancel on 7 pF, moved a gate of 1.3 pF five times as far
+when it opened, and the error took about 50 ns to decay. The trade was made with the
+resistor instead, keeping the 6 pF.
+
+Startup bench ten times slower
+------------------------------
+The startup bench of the fast start ran three extra copies of the tail in its transient, for
+the tail's final current, and took 264 s at tt against 27 s for the deck before it (run of the
+tail change). The copies now run in a DC sweep of ts of their own and are read at the running
+ts, with the tail's capacitance at ts (from .ac) times dts/dt taken off, as the running tail's
+own MIM takes it. The run at tt takes 96 s. The first sweep started at 0 V and stopped the
+bench at ff_cold_wcs, where the disabled tail's clamp holds ts 2.6 mV below vss, so it starts at
+-0.1 V.
+
+Tail current stepped when the bypass opened
+-------------------------------------------
+With the 100 kOhm filter the startup bench gave 1.14 % for the largest tail-current error after
+the opening at ff_cold (``signoff sim signoff/vco.toml startup --corner ff_cold``), against 1 %.
+The second delay's node rises over tens of nanoseconds and a single minimum inverter turned it
+into an edge of a few nanoseconds, so the bypass opened slowly while its dummies lagged. The
+tail current crept up by 1 % before the opening and stepped by -0.8 % at it. Three inverters now
+square that edge, which left 0.34 % after the opening but 1.03 % in the cycle of the opening,
+and the NMOS dummy went from 8 um to 10 um, which gave 0.71 % there (6 um gave 1.37 %).

@@ -7,20 +7,22 @@ xmr x iref vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4 as=4.56p ad=3.04p ps=26.28u pd
 * core PMOS replica at 1/9.4 size, puts the reference Vsd where the tail Vsd is
 xms iref vbp x x sg13_lv_pmos w=8.5u l=0.13u ng=2 as=2.89p ad=1.615p ps=18.36u pd=9.26u
 
-* gate filter
-* The reference's noise and the resistor's own are filtered by capacitance. 1.2 MOhm and 6 pF
-* leave about 2.7 nV/rtHz at 1 MHz at -40 C, near the tail's own flicker referred to its gate.
-* A larger resistor would leave more offset from the gate leakage of the tail (about 0.4 nA).
-xrf iref vg vss rppd w=0.5u l=2310u b=0
+* gate filter, corner near 270 kHz
+* Only 100 kOhm against 6 pF: 1.2 MOhm quiets the bias by another 6 dB at ff_cold, but the
+* divider's benefit then falls below 2.5 dB, because most of it is the bias term. The 6 pF
+* keeps the bypass's charge small on the gate when the fast start ends.
+xrf iref vg vss rppd w=0.5u l=193u b=0
 xcf vg vdd cap_cmim w=64u l=64u
 
 * filter bypass, closed while en is low and through the fast start
 * A transmission gate, since the gate sits from 0.41 V (ss_cold) to 0.76 V (ff_cold). It is sized
 * for a resistance small against the reference's 1/gm (about 1.3k), which sets the final
-* settling, and the half-size dummies take back the channel charge that it leaves on the gate.
+* settling, and the dummies take back the channel charge that it leaves on the gate. The NMOS
+* dummy is 10u rather than half of 16u, which held the tail's step at the opening to 0.7 %
+* at ff_cold against 1.4 % at 6u.
 xbyn iref fast vg vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.04p ad=4.24p ps=17.52u pd=25.84u
 xbyp iref filtered vg vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u
-xbydn vg filtered vg vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u
+xbydn vg filtered vg vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.9p ad=3.4p ps=10.76u pd=21.36u
 xbydp vg fast vg vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * boost diode, 12 times the reference at its current density
@@ -59,8 +61,14 @@ xbip boostb boost vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 xrd2 enbuf d2 vss rppd w=0.5u l=473u b=0
 xcd2 d2 vss cap_cmim w=18u l=18u
 xrs2 d2 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfan fast d2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xfap fast d2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* three inverters square the delay's slow edge, so that the bypass and its dummies switch
+* together; one inverter let the bypass open over nanoseconds and the tail creep by 1 %
+xfan sharp1 d2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfap sharp1 d2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2n sharp2 sharp1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs2p sharp2 sharp1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs3n fast sharp2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs3p fast sharp2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xfin filtered fast vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xfip filtered fast vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
