@@ -77,15 +77,19 @@ mismatch:
 
 # The divider bench's kicks against half their size and the other sign, and 16 phases on a
 # 2 ps step against 32 phases on 1 ps, at tt
+# A run that misses a row (divider_core_benefit is pending) still writes its record, so every
+# run goes on and the comparison runs; the target fails at the end.
 CHECKS := build/divider-checks
 divider-checks:
-	signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/base
-	DIVIDER_KICK_PCT=0.5 signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/half
-	DIVIDER_KICK_SIGN=-1 signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/negative
-	DIVIDER_KICK_SIGN=-1 DIVIDER_KICK_PCT=0.5 signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/negative_half
-	DIVIDER_PHASES=32 DIVIDER_STEP_PS=1 signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/fine
+	@status=0; \
+	signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/base || status=1; \
+	DIVIDER_KICK_PCT=0.5 signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/half || status=1; \
+	DIVIDER_KICK_SIGN=-1 signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/negative || status=1; \
+	DIVIDER_KICK_SIGN=-1 DIVIDER_KICK_PCT=0.5 signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/negative_half || status=1; \
+	DIVIDER_PHASES=32 DIVIDER_STEP_PS=1 signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/fine || status=1; \
 	$(PYTHON) -m vco24.divider_check $(CHECKS)/base/spec/divider/tt \
-	  $(foreach run,half negative negative_half fine,$(CHECKS)/$(run)/spec/divider/tt)
+	  $(foreach run,half negative negative_half fine,$(CHECKS)/$(run)/spec/divider/tt) || status=1; \
+	exit $$status
 
 # Tuning curves outside CI: seven vtune levels of every code at the band's middle and both ends
 # (ss_hot lowest, ff_cold highest), each corner's tune_curve.csv under build/curves/CORNER

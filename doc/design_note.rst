@@ -2,15 +2,14 @@ VCO24 design note
 =================
 
 This note explains VCO24 as built, at the typical corner first and then over corners. Figures
-name their run. R3 is the README's run, ``.ci/run`` on a clean clone, which runs ``signoff run``
-on every configuration. R2 is the same on the circuits before two later changes, the tail
-mirror's longer channel and the buffer's enable, and ``core_ac tt`` means ``signoff sim
-signoff/vco.toml core_ac --corner tt`` on the circuits of the run that is named. The records of
-crossings, mismatch and divider checks were made once, outside CI, on the circuits of R2 and
-were not run again after those two changes. In both runs the core, the varactor and the bank
-are drawn and extracted, while the tail, the buffer and the coil stay schematic. The core_ac
-and divider benches build the core's schematic themselves, so their figures are schematic
-whatever is drawn.
+name their run. R4 is the README's run, ``.ci/run`` on a clean clone, which runs ``signoff run``
+on every configuration. R3 is the same on the circuits before the tail's filter and fast start,
+and R2 before the tail mirror's longer channel and the buffer's enable. ``core_ac tt`` means
+``signoff sim signoff/vco.toml core_ac --corner tt`` on the circuits of the run that is named.
+The records of crossings, mismatch and divider checks were made outside CI on the circuits of
+R4. In every run the core, the varactor and the bank are drawn and extracted, while the tail,
+the buffer and the coil stay schematic. The core_ac and divider benches build the core's
+schematic themselves, so their figures are schematic whatever is drawn.
 
 Operation
 ---------
@@ -26,7 +25,7 @@ two gates with Cg (two 38 fF MIMs with their plates crossed). It lowers the PMOS
 the loop gain by alpha, the .ac ratio v(gp)/v(dn) at 2.44 GHz. The topology is that of the first
 cut. Only the sizes and the tail current changed, chosen with the divider bench.
 
-Operating point at tt (core_ac tt, schematic core)
+Operating point at tt (core_ac tt of R4, schematic core)
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +33,7 @@ Operating point at tt (core_ac tt, schematic core)
    * - Quantity
      - Value
    * - Tail current into ts
-     - 2.50 mA
+     - 2.53 mA
    * - ts
      - 0.804 V
    * - vbp
@@ -87,7 +86,7 @@ It runs in three phases from the rising edge of en:
        12 x 100 uA at tt, so its current density, and so its Vsg, is close to the reference's.
        It pulls the 6 pF to within about 10 mV of its working voltage in a few ns.
    * - Settle
-     - to 77 ns (ff_cold) or 120 ns (ss corners)
+     - to about 76 ns (ff_cold) or 116 ns (ss_hot) from enable
      - The reference diode itself, with the filter resistor shorted by a transmission gate
        (xbyn, xbyp), so that vg ends where the reference puts it.
    * - Filtered
@@ -112,8 +111,7 @@ again at 225 ns. The final tail current comes from copies of the tail in the sam
 their bypass held closed, one of them following the running ts. The bench prints the opening
 time of the fast-start path, the tail current's error from its final value in the tank cycle
 that holds the opening and the largest error after it (both averaged over whole cycles), and
-t90 of the second enable. The runs of the tail change (``signoff sim signoff/vco.toml startup
---corner CORNER``, core, varactor and bank extracted) gave:
+t90 of the second enable. R4 gave (core, varactor and bank extracted):
 
 .. list-table::
    :header-rows: 1
@@ -126,33 +124,46 @@ t90 of the second enable. The runs of the tail change (``signoff sim signoff/vco
      - t90, second enable (ns)
    * - tt
      - 18.2
-     - 95.6
-     - 0.59
-     - 0.43
+     - 94.3
+     - 0.74
+     - 0.62
      - 13.5
    * - ss_hot
-     - 46.4
-     - 118.8
-     - 0.27
-     - 0.20
+     - 46.0
+     - 115.8
+     - 0.39
+     - 0.69
      - 44.8
    * - ss_cold
      - 29.4
-     - 120.4
-     - 0.20
-     - 0.34
-     - 27.5
+     - 113.1
+     - 0.13
+     - 0.62
+     - 27.9
    * - ff_cold
-     - 10.0
-     - 76.6
-     - 0.46
-     - 0.67
+     - 9.6
+     - 75.9
+     - 0.71
+     - 0.36
      - 8.3
+   * - ff_cold_wcs
+     - 13.2
+     - 111.3
+     - 0.83
+     - 0.34
+     - 10.9
+   * - ss_cold_bcs
+     - 20.2
+     - 78.1
+     - 0.18
+     - 0.75
+     - 14.7
 
-t90 at ss_hot did not move (46.0 ns before the filter), so it is set by the core's growth at the
-hot corner, not by the tail. The 1 % rows hold with 0.3 to 0.5 % to spare. The boost's own
+t90 at ss_hot did not move (46.0 ns in R3 too), so it is set by the core's growth at the hot
+corner more than by the tail. The 1 % rows hold with 0.2 to 0.3 % to spare. The boost's own
 accuracy follows vg over the corners to about 25 % of the current at ss_cold and ff_cold, which
-is why the settle phase is long.
+is why the settle phase is long. The settled copies of the tail draw mismatch of their own in a
+sampled run, so the 1 % rows are judged on the nominal circuit only.
 
 The divider bench
 -----------------
@@ -267,14 +278,19 @@ column of that run carried the drift of the tp kicks in all five runs alike.
 The model bench
 ---------------
 The model bench runs at every corner on the netlist that signoff configures, so the core, the
-varactor and the bank are extracted. It shares its noise half with the divider bench. A pilot,
-a kicked and a reference transient of the whole VCO give dphi/dq on dp, gp, tp and ts and the
-sensitivities to tail current and vbp, and the schematic core's devices are frozen at the
-extracted core's node voltages for .noise, since the extracted netlist keeps no device that the
-bench could name. Only the labelled nets of the drawn core are probed.
+varactor and the bank are extracted. It is built from three parts that the divider bench shares:
+the impulse sensitivity (vco24/isf.py), the noise (vco24/phasenoise.py, with the Hajimiri and
+Lee sum in vco24/noise.py) and the frequency (vco24/frequency.py with the half circuit of
+vco24/halfcircuit.py). The divider bench is the noise part run on two schematic cores. A pilot,
+a kicked and a reference transient of the whole VCO give dphi/dq on dp, gp, tp and ts (and on
+the NMOS gate of a core whose gates are AC-coupled) and the sensitivities to tail current and
+vbp, and the schematic core's devices are frozen at the extracted core's node voltages for
+.noise, since the extracted netlist keeps no device that the bench could name. Only the
+labelled nets of the drawn core are probed.
 
 For the frequency the reference transient is also read at 32 points of one cycle near its end,
-on tp, tn, dp, dn, gp, gn, ts, vbp and the buffer's AC-coupled gates. At each point the core and
+on tp, tn, dp, dn, gp, gn, ts, vbp and the AC-coupled gates of the buffer (and of the core, where
+it has them). At each point the core and
 the tank's blocks (varactor, bank, buffer and wire loads) are held at those voltages for .op
 and .ac at 2.44 GHz. Three copies of the core at each point, each driving one pair of nodes
 differentially, give the columns of its 3 x 3 admittance between tank, drain and PMOS gate.
@@ -285,57 +301,79 @@ together where the determinant vanishes. The tank voltage's harmonics at the sam
 lower that frequency by 1/2 sum (n^2 - 1) (V_n/V_1)^2, which the first harmonic leaves out
 (Design failures, "Model frequency high at cold corners").
 
-The runs of the longer tail mirror, before the buffer's enable, gave these figures
-(``signoff sim signoff/vco.toml model --corner CORNER``). ff_cold was run before the harmonic
-shift was added, and its error with the shift is from the same run's cycle points.
+R4 gave these figures at every corner (the model bench of ``.ci/run``, core, varactor and bank
+extracted). The group terms are the core's own devices, the coil and the bias, and the 1/f^3
+corner is read off the curve from 10 kHz to 10 MHz. It lies below 1 MHz at every corner, near
+100 kHz, so the flicker parts matter at 1 MHz only where the bias dominates.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Transient (GHz)
-     - First harmonic (GHz)
-     - Harmonic shift (%)
-     - Error, magnitude (%)
+     - Model (GHz)
+     - Error (%)
      - Phase noise at 1 MHz (dBc/Hz)
+     - Core, tank, bias (dBc/Hz)
+     - Bias flicker (dBc/Hz)
+     - k_tail (MHz/mA), k_vbp (MHz/V)
+     - 1/f^3 corner (kHz)
    * - tt
-     - 2.4079
-     - 2.4084
-     - -0.069
-     - 0.049
-     - -121.3
+     - 2.4066
+     - 2.4052
+     - 0.058
+     - -122.4
+     - -123.8, -130.0, -132.7
+     - -140.6
+     - -1.3, -6.9
+     - 82
    * - ss_hot
-     - 2.3257
-     - 2.3223
-     - -0.013
+     - 2.3245
+     - 2.3207
      - 0.161
-     - -118.0
+     - -120.2
+     - -122.6, -126.8, -127.3
+     - -135.0
+     - 4.0, 1.7
+     - 92
    * - ss_cold
+     - 2.3309
      - 2.3320
-     - 2.3354
-     - -0.096
-     - 0.052
-     - -123.7
+     - 0.047
+     - -125.7
+     - -127.4, -134.2, -132.8
+     - -138.2
+     - -2.7, 10.7
+     - 86
    * - ff_cold
-     - 2.4862
-     - 2.4989
-     - -0.217
-     - 0.293
-     - -113.2
+     - 2.4850
+     - 2.4920
+     - 0.280
+     - -115.3
+     - -123.7, -133.1, -116.1
+     - -124.8
+     - -8.2, -34.7
+     - 94
    * - ff_cold_wcs
-     - 2.3188
-     - 2.3287
-     - -0.188
-     - 0.237
-     - -114.3
+     - 2.3177
+     - 2.3229
+     - 0.226
+     - -118.2
+     - -124.1, -133.7, -119.6
+     - -128.1
+     - -7.4, -16.2
+     - 80
    * - ss_cold_bcs
-     - 2.5015
-     - 2.5071
-     - -0.128
-     - 0.097
-     - -121.0
+     - 2.5003
+     - 2.5027
+     - 0.098
+     - -123.0
+     - -125.8, -133.8, -127.0
+     - -135.4
+     - -3.6, 2.1
+     - 111
 
-A bench run takes about 6 CPU minutes a corner (5.7 at tt), two ngspice processes at a time.
+A bench run takes about 6 CPU minutes a corner, two ngspice processes at a time.
 
 Frequency sensitivity to the bias
 ---------------------------------
@@ -551,8 +589,12 @@ NMOS regions at the crossings
 The core_ac bench runs a 45 ns transient of the schematic core and takes Vdsat (the model's
 vdss) and Vds of each NMOS at the tank crossing that its drain is heading into. The least
 Vdsat - Vds is -293 mV at tt and -382 mV at ss_cold (R2), so both NMOS are saturated there and
-the mechanism of the paper does not occur in this core either. The row triode_crossing stays in
-signoff/pending with its best figure.
+the mechanism of the paper does not occur in this core either. The fourth recorded attempt
+(Design failures, "NMOS not in triode at the crossings") put a core with AC-coupled NMOS gates,
+L 0.2 um and a 4 mA tail in triode by about 55 mV at every corner on its schematic, and was
+drawn in a scratch copy, but it was not taken, because its divider benefit through its own
+devices reversed when the varactor and the bank were schematic instead of extracted. The rows
+triode_crossing and divider_core_benefit stay in signoff/pending with this core's figures.
 
 Supply pushing and start-up
 ---------------------------
@@ -749,19 +791,21 @@ triode row, which is missed without mismatch too.
 
 Budgets missed
 --------------
-These budgets of the plan are missed. None is a row of the specification.
+These budgets of the plan are missed. None is a locked row of the specification, and the bias
+margin is a project row, pending.
 
 - ts reaches 0.894 V at ss_cold against at most 0.88 V, which leaves the tail 0.19 V, because
   the 2.5 mA tail needs more PMOS Vsg (core_ac of R2).
 - vbp is 0.13 to 0.17 V against 0.2 to 0.35 V. A higher vbp raises ts further at ss_cold.
-- The tail's gate filter corner is far above 1 MHz, so the reference's noise at 1 MHz reaches
-  the tail current unfiltered. The longer mirror devices lowered that noise, but the bias term
-  is still the largest single term of the model at every corner, from -6.5 dB of the total at
-  tt to -0.6 dB at ff_cold (model runs of the longer mirror, before the buffer's enable).
-- The tail gate's 10 ns settling after enable was not measured again after the longer mirror.
-  Its 1.04 pF must be pulled down from vdd by the reference current alone, about 5 ns of slew
-  at tt by charge (0.48 V at 100 uA), before the filter's own settling. Start-up still meets
-  its row.
+- The bias group is not 10 dB below the core group at every corner, nor the 6 dB of the
+  bias_margin row. It lies about 7.8 dB above it at ff_cold with the 100 kOhm filter (model at
+  ff_cold of the trade), because a quieter bias takes divider_benefit below 2.5 dB ("Phase
+  noise of the bias").
+- k_tail and k_vbp miss 2 MHz/mA and 10 MHz/V at the fast corners (-8.2 MHz/mA and -35 MHz/V at
+  ff_cold). The path through the varactor carries less than half of k_tail there.
+- t90 is 46.0 ns at ss_hot against the 40 ns budget (the limit is 50 ns). The boost lands the
+  tail about a quarter low at the slow corners (review finding T3), and the growth of the core
+  at the hot corner takes most of the time.
 - The buffer's own pushing is 4.14 MHz/V at tt against a 4 MHz/V share (push deck with only the
   buffer's supply moved from 1.14 V to 1.26 V, in a scratch copy, with the enable in place). It
   was 4.42 MHz/V before the enable. The pushing row is met with margin.

@@ -318,7 +318,8 @@ cases are the reviewer's own estimates from small decks on the kit's models.
      - serious
      - The startup bench's final current takes the leakage's share from a pair of settled
        tail copies (bypass open and closed) at a fixed ts, so the error at the opening holds
-       the whole offset. A smaller resistor is the fix if a corner misses.
+       the whole offset. The filter resistor is now 100 kOhm, taken for the trade with
+       divider_benefit, which cuts that offset twelvefold.
      - Rows tail_open_error and tail_after_error at every corner, and the crossings record
        (fast MOS at 85 C among them).
    * - T2
