@@ -224,7 +224,10 @@ are in Design failures ("Divider cost phase noise", "MOS noise weighted at the g
 The longer tail mirror (Design failures, "Phase noise missed at ff_cold") made the bias term
 smaller for both cores. In R3 the core with the divider gives -118.6 dBc/Hz and the core without
 it -115.1 dBc/Hz, so pn_gain_db is 3.51 dB. The bias term gains 4.7 dB from the divider, the
-core's own devices 1.4 dB together, and the coil nothing.
+core's own devices 1.4 dB together, and the coil nothing. With the tail's filter of R4 the core
+with the divider gives -120.7 dBc/Hz and the core without it -118.1 dBc/Hz, 2.64 dB. The bias
+group gains 5.0 dB, the core's own devices 1.08 dB and the tank -0.09 dB, and the 1/f^3 corner
+of both cores lies near 100 kHz (divider bench of R4).
 
 ``make divider-checks`` runs the same bench with kicks of 0.5 %, of the other sign, and with 32
 phases on a 1 ps step, against the base run. Its record is in the table below.
@@ -598,12 +601,14 @@ triode_crossing and divider_core_benefit stay in signoff/pending with this core'
 
 Supply pushing and start-up
 ---------------------------
-Pushing is 5.2 MHz/V at tt and 12.1 MHz/V at ff_cold (R2), within the 20 MHz/V budget. Start-up
-from tank noise reaches 90 % of its final swing in 26.1 ns at tt and 38.2 ns at ss_hot (R2).
-At ss_hot most of that is bias settling, because the Cb pair couples the tank's rise at enable
-into the PMOS gates (Design failures, "Start-up pulled below ground by its own noise source").
-The longer tail mirror added the slew of its larger gate, and in R3 t90 is 46.0 ns at ss_hot,
-while pushing is 10.6 MHz/V at ff_cold.
+Pushing is 5.2 MHz/V at tt and 10.3 MHz/V at ff_cold (R4), within the 20 MHz/V budget.
+Start-up from tank noise reaches 90 % of its final swing in 18.2 ns at tt and 46.0 ns at ss_hot
+(R4), against 26.1 ns and 38.2 ns in R2, before the tail mirror's longer channel, and the same
+46.0 ns at ss_hot in R3, before the fast start. The fast start took 15 ns off at tt (33.5 ns
+before it) and 16 ns off at ff_cold (25.5 ns before, startup runs of the tail change before and
+after it), but at ss_hot the tank itself grows slowly, and the Cb pair couples its rise at
+enable into the PMOS gates, which must settle through the gate resistors into vbp (Design
+failures, "Start-up pulled below ground by its own noise source").
 
 Layout
 ------
@@ -655,10 +660,14 @@ Two crossings that the ranges allow are corners of the sign-off configuration, b
 failed or came close there during design: ff_cold_wcs (fast MOS, -40 C, 1.32 V, wcs passives)
 and ss_cold_bcs (slow MOS, -40 C, 1.08 V, bcs passives). ``make crossings`` runs core_ac,
 startup, osc, push and tune once, outside CI, at four more. The table holds that run, on the
-circuits of R2 with all three leaves extracted.
+circuits of R4 with the core, varactor and bank extracted.
 
-Every row that holds at the corners of the specification held there too, and only the triode row
-was missed.
+Every row that holds at the corners of the specification held there too, except two. The triode
+row was missed, as everywhere, and at tt_bcs the tail current in the tank cycle of the fast
+start's opening was 1.06 % off its final value, against 1 %. With bcs passives the delays are
+shorter and the bypass opens 77 ns after enable, where the bypass's own step is largest. That
+case is listed in signoff/pending. The fast MOS at 85 C (ff_hot_low), where the review feared the
+gate leakage across the filter resistor (finding T1), gave 0.49 % and 0.27 %.
 
 .. list-table::
    :header-rows: 1
@@ -667,42 +676,42 @@ was missed.
      - Band (GHz)
      - Least overlap (MHz)
      - Pushing (MHz/V)
-     - t90 (ns)
-     - Start-up swing (Vpp)
+     - t90, second t90 (ns)
+     - Tail error at and after the opening (%)
      - Drain-pair G, with / without Cg (mS)
      - Triode depth (mV)
    * - ss_hot_bcs: ss, 85 C, 1.08 V, bcs
-     - 2.377 to 2.671
-     - 29.4
-     - 0.05
-     - 32.3
-     - 1.38
-     - 4.12 / 3.89
+     - 2.376 to 2.669
+     - 29.3
+     - 0.92
+     - 29.1, 26.3
+     - 0.32, 0.86
+     - 4.11 / 3.87
      - -302
    * - ff_hot_low: ff, 85 C, 1.08 V, typical passives
-     - 2.275 to 2.575
-     - 32.8
-     - 4.3
-     - 28.2
-     - 1.24
-     - 3.56 / 3.29
+     - 2.274 to 2.573
+     - 32.7
+     - 4.05
+     - 23.6, 19.7
+     - 0.49, 0.27
+     - 3.59 / 3.31
      - -211
    * - tt_wcs: tt, 27 C, 1.2 V, wcs
-     - 2.207 to 2.510
-     - 31.0
-     - 4.5
-     - 27.4
-     - 1.58
-     - 2.67 / 2.35
-     - -294
+     - 2.206 to 2.508
+     - 30.9
+     - 4.56
+     - 22.2, 18.2
+     - 0.26, 0.46
+     - 2.66 / 2.35
+     - -295
    * - tt_bcs: tt, 27 C, 1.2 V, bcs
-     - 2.375 to 2.682
-     - 46.4
-     - 6.0
-     - 24.7
-     - 1.62
+     - 2.374 to 2.680
+     - 46.2
+     - 5.85
+     - 15.1, 11.1
+     - 1.06, 0.75
      - 3.96 / 3.69
-     - -292
+     - -293
 
 Mismatch
 --------

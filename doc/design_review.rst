@@ -4,7 +4,8 @@ Design review
 The plan of VCO24 was reviewed before design work, by reviewers who read only the
 specification and the plan (findings F1 to F11), and a second reading of the plan followed
 (findings C1 to C3). The first cut and the plan for its next steps were reviewed later
-(findings R1 to R4 and V1 to V5). Each row gives the failing case, its severity, the fix or the reason for
+(findings R1 to R4 and V1 to V5), then the drawn VCO with the plan for a quiet bias (W1 to W5),
+and the tail's new topology with its fast start (T1 to T9). Each row gives the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it in this project. Runs are named as in the README and the design note.
 
 Findings of the first review
