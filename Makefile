@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/vco.toml
-ANALOG := signoff/vco_core.toml signoff/vco_varactor.toml signoff/vco_bank.toml
+ANALOG := signoff/vco_core.toml signoff/vco_varactor.toml signoff/vco_bank.toml signoff/vco_tail.toml signoff/vco_buffer.toml
 CROSSINGS := ss_hot_bcs ff_hot_low tt_wcs tt_bcs
 SCRIPTS := $(filter-out %_extract.py layout/merge_fingers.py,$(wildcard layout/*.py))
-MERGED := vco_core vco_bank
+MERGED := vco_core vco_bank vco_tail vco_buffer
 # The kit's PCell library writes and deletes fixed file names in the temporary folder, so two
 # KLayout runs at once (another checkout's make layout) break each other without a folder of
 # their own.
@@ -26,7 +26,7 @@ layout:
 	@for script in $(SCRIPTS); do $(KLAYOUT) -r $$script || exit 1; done
 	$(PYTHON) layout/vco_varactor_extract.py
 
-# Magic's extraction of the core and the bank, matched by signoff, with the parallel fingers merged
+# Magic's extraction of the core, the bank, the tail and the buffer, matched by signoff, with the parallel fingers merged
 extract:
 	@for cell in $(MERGED); do \
 	  signoff extract design/extract.toml $$cell && \
@@ -86,7 +86,7 @@ divider-checks:
 	DIVIDER_KICK_PCT=0.5 signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/half || status=1; \
 	DIVIDER_KICK_SIGN=-1 signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/negative || status=1; \
 	DIVIDER_KICK_SIGN=-1 DIVIDER_KICK_PCT=0.5 signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/negative_half || status=1; \
-	DIVIDER_PHASES=32 DIVIDER_STEP_PS=1 signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/fine || status=1; \
+	DIVIDER_PHASES=32 DIVIDER_STEP_PS=1 signoff sim design/divider_checks.toml divider --corner tt --out $(CHECKS)/fine || status=1; \
 	$(PYTHON) -m vco24.divider_check $(CHECKS)/base/spec/divider/tt \
 	  $(foreach run,half negative negative_half fine,$(CHECKS)/$(run)/spec/divider/tt) || status=1; \
 	exit $$status

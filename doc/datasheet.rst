@@ -11,12 +11,14 @@ buffer on each side drives 50 fF. The coil is a lumped 2 nH model with Q of 12 a
 outside the drawn cells.
 
 Every figure below names its run and says whether it comes from the model, the schematic or an
-extracted layout. R4 is ``.ci/run`` on a clean clone of commit 526da9b, which runs
-``signoff run`` on every configuration of ``signoff/``. In R4 the core, the varactor and the
-bank are drawn and extracted (capacitance only) in every row marked "extracted", while the tail,
-the buffer and the coil stay schematic. The noise, impulse sensitivity and start-up curves come
-from R4 itself, and the tuning curves from D1, a set of runs made outside CI on the circuits
-before the tail's filter.
+extracted layout. R5 is ``make signoff`` on the tree of this datasheet, which runs ``signoff
+run`` on every configuration of ``signoff/``. In R5 all five leaves are drawn and extracted
+(capacitance only) in every row marked "extracted", and the coil stays a lumped model. R4 is
+``.ci/run`` on a clean clone of commit 526da9b, on the same circuits before the tail and the
+buffer were drawn, with only the core, the varactor and the bank extracted. The noise, impulse
+sensitivity and start-up curves come from R4 and were not run again with the drawn tail and
+buffer, and the tuning curves from D1, a set of runs made outside CI on the circuits before the
+tail's filter.
 
 Block diagram
 -------------
@@ -50,10 +52,10 @@ Block diagram
    * - vco_tail
      - PMOS mirror of 24 from iref into ts, gate filter of 100 kOhm and 6 pF with a three-phase
        fast start, vbp network, enable switch, ts held at vss while disabled, 4 pF on ts
-     - schematic
+     - drawn and extracted
    * - vco_buffer
      - per side an AC-coupled self-biased inverter and an output inverter, with enable
-     - schematic
+     - drawn and extracted
    * - vco_coil
      - 2 nH with 2.55 Ohm in series (Q 12 at 2.44 GHz and 27 C)
      - lumped model
@@ -121,9 +123,9 @@ ss_cold_bcs (ss MOS, 1.08 V, -40 C, bcs passives).
 Performance
 -----------
 
-Worst value of each row over the six corners in run R4. "extracted" means the whole VCO with the
-core, the varactor and the bank extracted. The last three rows come from the analog
-configurations, each with only its own cell extracted.
+Worst value of each row over the six corners in run R5. "extracted" means the whole VCO with all
+five leaves extracted. The last five rows come from the analog configurations, each with only its
+own cell extracted.
 
 .. list-table::
    :header-rows: 1
@@ -135,12 +137,12 @@ configurations, each with only its own cell extracted.
      - Source
    * - Lowest frequency, code 7, vtune 0.2 V
      - at most 2.40 GHz
-     - 2.382 GHz
+     - 2.380 GHz
      - ss_cold_bcs
      - extracted
    * - Highest frequency, code 0, vtune vdd - 0.2 V
      - at least 2.48 GHz
-     - 2.498 GHz
+     - 2.496 GHz
      - ss_hot
      - extracted
    * - Least overlap of adjacent codes
@@ -160,22 +162,22 @@ configurations, each with only its own cell extracted.
      - model, extracted
    * - Model frequency against the transient
      - at most 0.5 %
-     - 0.28 %
+     - 0.27 %
      - ff_cold
      - model, extracted
    * - Divider benefit, core without Cg less core with it
      - at least 2 dB
-     - 2.64 dB
+     - 2.46 dB
      - tt
-     - model, schematic core
+     - model, schematic core, the other four extracted
    * - Supply pushing, 1.14 to 1.26 V
      - at most 40 MHz/V
-     - 10.3 MHz/V
+     - 10.6 MHz/V
      - ff_cold
      - extracted
    * - Start-up t90 from enable, reference present
      - at most 50 ns
-     - 46.0 ns
+     - 47.7 ns
      - ss_hot
      - extracted
    * - Start-up swing, last 100 ns of the first enable
@@ -185,7 +187,7 @@ configurations, each with only its own cell extracted.
      - extracted
    * - Envelope ripple, last 100 ns of the first enable
      - at most 5 %
-     - 2.2 %
+     - 2.6 %
      - ss_hot
      - extracted
    * - Core differential swing
@@ -200,32 +202,32 @@ configurations, each with only its own cell extracted.
      - extracted
    * - Frequency at code 4, vtune 0.6 V, 8 mismatch samples
      - 2.40 to 2.48 GHz
-     - 2.4059 to 2.4072 GHz
+     - 2.4045 to 2.4056 GHz
      - tt
      - extracted
    * - Buffer output swing, each side
      - at least 90 % of vdd
-     - 103.3 %
+     - 103.2 %
      - ff_cold_wcs
      - extracted
    * - Fast start opens after enable (project row)
      - at most 140 ns
-     - 115.8 ns
+     - 119.9 ns
      - ss_hot
      - extracted
    * - Tail current at the opening, from its final value (project row)
      - at most 1 %
-     - 0.83 %
-     - ff_cold_wcs
+     - 0.70 %
+     - tt
      - extracted
    * - Tail current after the opening (project row)
      - at most 1 %
-     - 0.75 %
+     - 0.92 %
      - ss_cold_bcs
      - extracted
    * - Start-up t90 of a second enable (project row)
      - at most 50 ns
-     - 44.8 ns
+     - 46.1 ns
      - ss_hot
      - extracted
    * - Supply current with en low, reference off (project row)
@@ -240,7 +242,7 @@ configurations, each with only its own cell extracted.
      - extracted
    * - NMOS Vdsat - Vds at its crossing (project row)
      - at least 0 mV
-     - -384 mV, missed
+     - -383 mV, missed
      - ss_cold
      - schematic core
    * - Drain-pair conductance, 1 MHz to 1 GHz (project row)
@@ -255,12 +257,12 @@ configurations, each with only its own cell extracted.
      - schematic core
    * - Core's own devices' gain from the divider (project row)
      - at least 2 dB
-     - 1.08 dB, missed
+     - 0.70 dB, missed
      - tt
-     - model, schematic core
+     - model, schematic core, the other four extracted
    * - Bias group below the core group (project row)
      - at least 6 dB
-     - -7.6 dB, missed
+     - -6.1 dB, missed
      - ff_cold
      - model, extracted
    * - Core swing, only the core extracted
@@ -278,15 +280,25 @@ configurations, each with only its own cell extracted.
      - 2.551 GHz
      - ss_hot
      - bank extracted
+   * - Start-up t90, only the tail extracted
+     - at most 50 ns
+     - 43.1 ns
+     - ss_hot
+     - tail extracted
+   * - Buffer output swing, only the buffer extracted
+     - at least 90 % of vdd
+     - 103.5 %
+     - ff_cold
+     - buffer extracted
 
 Every locked row is met. Three project rows are missed. The NMOS stay saturated at the
 crossings in this core, and four recorded attempts have not yet given a core that puts them in
 triode and pays through its own devices with every leaf extracted. The core's own devices gain
-1.08 dB from the divider, and the bias group lies 7.6 dB above them at ff_cold, because the
+0.70 dB from the divider, and the bias group lies 6.1 dB above them at ff_cold, because the
 bias is made only as quiet as divider_benefit allows (design note, "Phase noise of the bias").
 
-At tt the VCO runs at 2.407 GHz at code 4 and vtune 0.6 V with 1.61 Vpp across the tank (R4).
-With en low the outputs sit at vss and the supply draws 0.051 uA at tt (off bench of R4), still
+At tt the VCO runs at 2.405 GHz at code 4 and vtune 0.6 V with 1.61 Vpp across the tank (R5).
+With en low the outputs sit at vss and the supply draws 0.051 uA at tt (off bench of R5), still
 falling slowly at the end of the 1 us run.
 
 Curves
@@ -322,6 +334,8 @@ The drawn cells, from ``make plots``.
 .. image:: vco_core.png
 .. image:: vco_varactor.png
 .. image:: vco_bank.png
+.. image:: vco_tail.png
+.. image:: vco_buffer.png
 
 Changes from the 180 nm original
 --------------------------------

@@ -2,14 +2,16 @@ VCO24 design note
 =================
 
 This note explains VCO24 as built, at the typical corner first and then over corners. Figures
-name their run. R4 is the README's run, ``.ci/run`` on a clean clone, which runs ``signoff run``
-on every configuration. R3 is the same on the circuits before the tail's filter and fast start,
-and R2 before the tail mirror's longer channel and the buffer's enable. ``core_ac tt`` means
-``signoff sim signoff/vco.toml core_ac --corner tt`` on the circuits of the run that is named.
-The records of crossings, mismatch and divider checks were made outside CI on the circuits of
-R4. In every run the core, the varactor and the bank are drawn and extracted, while the tail,
-the buffer and the coil stay schematic. The core_ac and divider benches build the core's
-schematic themselves, so their figures are schematic whatever is drawn.
+name their run. R5 is the README's run, ``make signoff`` on the tree of the README, which runs
+``signoff run`` on every configuration, with all five leaves drawn and extracted. R4 is
+``.ci/run`` on a clean clone with the same circuits before the tail and the buffer were drawn,
+so with the core, the varactor and the bank extracted and the tail and buffer schematic. R3 is
+the same on the circuits before the tail's filter and fast start, and R2 before the tail
+mirror's longer channel and the buffer's enable. ``core_ac tt`` means ``signoff sim
+signoff/vco.toml core_ac --corner tt`` on the circuits of the run that is named. The records of
+crossings, mismatch and divider checks were made outside CI on the circuits of R4. The coil
+stays a lumped model in every run. The core_ac and divider benches build the core's schematic
+themselves, so their figures are schematic whatever is drawn.
 
 Operation
 ---------
@@ -94,7 +96,10 @@ It runs in three phases from the rising edge of en:
      - The reference through the 100 kOhm, with the bypass open.
 
 The phases are timed by two rppd and MIM delays on vdd, each reset by an NMOS while en is low,
-with a few minimum inverters (the net ``filtered`` rises when the bypass opens). The trap is the
+with a few small inverters (the net ``filtered`` rises when the bypass opens). The last one,
+which makes ``filtered`` from ``fast``, is 2u/4u, so that both gates of the bypass and its
+dummies switch within the same tank cycle in the drawn tail (Design failures, "Tail current
+kicked at the opening in the drawn tail"). The trap is the
 end of the settle phase: any error left on vg then stays on the tail current for the filter's
 time constant, so the settle phase must be the reference diode alone, and it is made long
 enough for the slowest corner. The bypass switch has half-size dummies that take back its channel
@@ -232,11 +237,17 @@ of both cores lies near 100 kHz (divider bench of R4).
 ``make divider-checks`` runs the same bench with kicks of 0.5 %, of the other sign, and with 32
 phases on a 1 ps step, against the base run. Its record is in the table below.
 
-The run was made once on the circuits of R2 (2026-12-25), before both fixes of the bench, so
-its dBc/Hz and gain columns are those of the flawed bench and are kept only as a record. The
-dphi/dq columns of dp, gp and tp do not depend on the fixes. They move by at most 7.3 % rms,
-which holds the 16-phase, 2 ps bench against kick size, sign, phase count and step. The ts
-column of that run carried the drift of the tp kicks in all five runs alike.
+The table holds that run (2026-12-26), made on the circuits of R4, with the varactor and bank
+extracted and the tail and buffer schematic, as they were before the tail and the buffer were
+drawn. The runs of -1 % kicks and of 32 phases passed the bench's 30 minutes on a loaded machine
+and were started again. The first then ended in time. The second, made again through
+design/divider_checks.toml, which multiplies the time-outs by four, had not ended when this
+record was written, so its row is missing and the phase count and step stand unchecked on these
+circuits (R2's record held them within 7.3 % rms). The dphi/dq columns give the rms difference from the base run over one cycle, as a
+share of the base run's rms, for dp, gp and tp, with ts apart because its kicks are a thirtieth
+of the others in charge. Every run moves pn_gain_db by at most 0.03 dB and the dphi/dq of the
+large nodes by at most 7.5 % rms, which holds the 16-phase, 2 ps bench against kick size and
+sign.
 
 .. list-table::
    :header-rows: 1
@@ -245,38 +256,32 @@ column of that run carried the drift of the tp kicks in all five runs alike.
      - With Cg (dBc/Hz)
      - Without Cg (dBc/Hz)
      - pn_gain_db
-     - dphi/dq against base, with Cg (% rms, over dp, gp, tp, ts)
+     - dphi/dq against base, with Cg (% rms, dp, gp, tp; ts)
      - The same without Cg
    * - base: 1 %, 16 phases, 2 ps
-     - -114.47
-     - -111.09
-     - 3.38
+     - -120.71
+     - -118.07
+     - 2.64
      - reference
      - reference
    * - kicks of 0.5 %
-     - -114.42
-     - -111.11
-     - 3.31
-     - 1.0 to 3.5
-     - 1.1 to 3.3
+     - -120.71
+     - -118.09
+     - 2.62
+     - 2.9, 2.3, 2.5; 0.01
+     - 2.2, 3.3, 3.5; 0.02
    * - kicks of -1 %
-     - -114.33
-     - -111.11
-     - 3.22
-     - 1.3 to 6.0
-     - 1.4 to 5.8
+     - -120.74
+     - -118.13
+     - 2.61
+     - 5.5, 4.7, 6.1; 0.03
+     - 4.0, 7.5, 5.8; 0.13
    * - kicks of -0.5 %
-     - -114.36
-     - -111.12
-     - 3.24
-     - 1.1 to 5.1
-     - 1.3 to 4.7
-   * - 32 phases, 1 ps step
-     - -114.46
-     - -111.13
-     - 3.34
-     - 3.9 to 5.9
-     - 4.5 to 7.3
+     - -120.74
+     - -118.13
+     - 2.61
+     - 4.4, 3.2, 3.8; 0.05
+     - 2.9, 4.9, 4.9; 0.08
 
 The model bench
 ---------------
@@ -565,6 +570,12 @@ dphi/dq, which is a near cancellation. The cut of the sensitivity itself is in "
 sensitivity to the bias" above; it would have quieted the bias at tt as well, with the same cost
 to divider_benefit.
 
+With the tail and the buffer drawn and all five leaves extracted (R5), the same filter gives
+divider_benefit 2.46 dB at tt, of which the core group gains 0.70 dB and the bias group
+5.16 dB, so the margin to the limit is 0.46 dB, a little under the 0.5 dB that the trade aimed
+at. The model's worst corner stays at -115.3 dBc/Hz (ff_cold), with the bias group 6.1 dB above
+the core group there, and k_tail and k_vbp at ff_cold are -8.1 MHz/mA and -34 MHz/V.
+
 Tuning
 ------
 The bank has binary units of two 156 fF MIMs and a 60 um NMOS switch each (two halves of three
@@ -613,9 +624,12 @@ failures, "Start-up pulled below ground by its own noise source").
 Layout
 ------
 Each drawn cell is one script under ``layout/`` that places the kit's PCells, and ``make
-layout`` writes its GDS to build/gds. ``make extract`` then takes Magic's extraction of the core
-and the bank through ``signoff extract`` and merges the parallel fingers of each MOS
-(layout/merge_fingers.py), which keeps every wiring capacitor.
+layout`` writes its GDS to build/gds. ``make extract`` then takes Magic's extraction of the core,
+the bank, the tail and the buffer through ``signoff extract`` and merges the parallel fingers of
+each MOS (layout/merge_fingers.py), which keeps every wiring capacitor. All five leaves are drawn,
+and the top level keeps estimated loads only for the wiring between the blocks: 30 fF on each
+tank net, which runs from the core to the coil, varactor, bank and buffer, and 20 fF on ts from
+the tail to the core.
 
 .. list-table::
    :header-rows: 1
@@ -641,6 +655,21 @@ and the bank through ``signoff extract`` and merges the parallel fingers of each
        turned by 180 degrees so both rails see the same load.
      - Magic, fingers merged. tp and tn carry 33 fF each of wiring (pex of
        signoff/vco_bank.toml, before the last trim).
+   * - vco_tail
+     - 151.3 by 108.9
+     - Reference and tail in one row of 102 gates, the reference's fingers in the middle and a
+       dummy at each end, with the vbp mirror and the boost diode beside them in the same
+       orientation and NWell. The filter's rppd (folded in 14 bends), its 6 pF MIM and the
+       fast-start delays beside the mirror, the ts MIM across the top.
+     - Magic, fingers merged. The tail gate vg carries 113 fF of wiring against its 6 pF, ts
+       96 fF, and vg couples less than 2 fF to any switching net (extraction of the first
+       drawing, in a run folder outside the project).
+   * - vco_buffer
+     - 40.4 by 27.2
+     - The two sides mirrored about the centre line, each with its coupling MIM and its folded
+       feedback rppd placed alike, and the enable inverter between them.
+     - Magic, fingers merged. 58 fF of wiring in all, equal on op and on and on ip and in
+       (extraction of the first drawing, in a run folder outside the project).
 
 Most of the varactor's 78 fF of extracted capacitance lies inside the PCell and is already in
 the kit's model, so its extracted netlist reads about 36 fF high between tp and tn. signoff takes
@@ -651,6 +680,8 @@ the wide-metal rules.
 .. image:: vco_core.png
 .. image:: vco_varactor.png
 .. image:: vco_bank.png
+.. image:: vco_tail.png
+.. image:: vco_buffer.png
 
 The PNG views are made by ``make plots`` (doc/plot_layouts.py) from the GDS of ``make layout``.
 
@@ -718,11 +749,11 @@ Mismatch
 ``make mismatch`` runs design/mismatch.toml, which repeats the rows of the specification with 30
 fixed-seed samples of the osc, startup, push and core_ac benches at tt and 10 of tune at ss_hot.
 
-The table holds that run (2026-12-25, on the circuits of R2, with the core, varactor and bank
-extracted). Every sample met every row. The pushing samples come from a second run of the push
-bench after it was changed to one copy of the VCO (Design failures, "Pushing read from two
-mismatch samples"). The run ends in an error because its core_ac bench also carries the
-triode row, which is missed without mismatch too.
+The table holds that run (2026-12-26, on the circuits of R4 with the core, varactor and bank
+extracted and the tail and buffer schematic, as they were before the tail and the buffer were
+drawn). Every sample met every row that the run judges. The run ends in an error because its
+core_ac bench also carries the triode row, which is missed without mismatch too (-296.8 to
+-290.6 mV over the samples).
 
 .. list-table::
    :header-rows: 1
@@ -734,69 +765,75 @@ triode row, which is missed without mismatch too.
      - Limit
    * - Frequency, code 4, vtune 0.6 V
      - 30 at tt
-     - 2.4059 to 2.4087 GHz
-     - 2.4059 GHz, sample 25
+     - 2.4057 to 2.4073 GHz
+     - 2.4057 GHz, sample 14
      - 2.40 to 2.48 GHz
    * - Core swing
      - 30 at tt
-     - 1.557 to 1.668 Vpp
-     - 1.557 Vpp, sample 5
+     - 1.596 to 1.640 Vpp
+     - 1.596 Vpp, sample 5
      - at least 0.8 Vpp
    * - Power
      - 30 at tt
-     - 4.11 to 4.38 mW
-     - 4.38 mW, sample 21
+     - 4.21 to 4.33 mW
+     - 4.33 mW, sample 23
      - at most 8.5 mW
    * - Buffer output swing
      - 30 at tt
-     - 104.2 to 104.6 %
-     - 104.2 %, sample 30
+     - 104.2 to 104.5 %
+     - 104.2 %, sample 26
      - at least 90 %
    * - Start-up t90
      - 30 at tt
-     - 23.2 to 26.3 ns
-     - 26.3 ns, sample 19
+     - 14.5 to 18.2 ns
+     - 18.2 ns, sample 16
      - at most 50 ns
    * - Start-up swing
      - 30 at tt
-     - 1.554 to 1.665 Vpp
-     - 1.554 Vpp, sample 5
+     - 1.598 to 1.642 Vpp
+     - 1.598 Vpp, sample 5
      - at least 0.8 Vpp
    * - Envelope ripple
      - 30 at tt
-     - 0.009 to 0.075 %
-     - 0.075 %, sample 13
+     - 0.250 to 0.309 %
+     - 0.309 %, sample 22
      - at most 5 %
    * - Pushing
      - 30 at tt
-     - 4.6 to 6.5 MHz/V
-     - 6.5 MHz/V, sample 21
+     - 4.97 to 5.54 MHz/V
+     - 5.54 MHz/V, sample 1
      - at most 40 MHz/V
    * - Drain-pair conductance, with Cg
      - 30 at tt
-     - 3.08 to 3.39 mS
-     - 3.08 mS, sample 21
+     - 3.08 to 3.28 mS
+     - 3.08 mS, sample 23
      - at least 0 mS
    * - Drain-pair conductance, without Cg
      - 30 at tt
-     - 2.79 to 3.10 mS
-     - 2.79 mS, sample 21
+     - 2.77 to 2.98 mS
+     - 2.77 mS, sample 23
      - at least 0 mS
    * - Lowest frequency
      - 10 at ss_hot
-     - 2.2062 to 2.2077 GHz
-     - 2.2077 GHz, sample 2
+     - 2.2054 to 2.2066 GHz
+     - 2.2066 GHz, sample 2
      - at most 2.40 GHz
    * - Highest frequency
      - 10 at ss_hot
-     - 2.4994 to 2.5005 GHz
-     - 2.4994 GHz, sample 5
+     - 2.4975 to 2.4989 GHz
+     - 2.4975 GHz, sample 1
      - at least 2.48 GHz
    * - Least overlap
      - 10 at ss_hot
-     - 16.73 to 16.95 MHz
-     - 16.73 MHz, sample 2
+     - 16.66 to 16.84 MHz
+     - 16.66 MHz, sample 5
      - at least 0 MHz
+
+The startup bench also prints the fast start's figures for each sample, which the run does not
+judge. The opening moved from 90.3 to 97.3 ns. The tail current's distance from its final value
+spread from 0.09 to 3.3 % at the opening and from 0.24 to 2.8 % after it, but those figures are
+not meaningful under mismatch, because the settled copies of the tail that give the final value
+draw mismatch of their own, so the 1 % rows are judged on the nominal circuit only.
 
 Budgets missed
 --------------

@@ -261,8 +261,9 @@ them (W1 to W5). W3 and W5 belong to the quadrature mode, which is not built yet
        about 15 ns, then the reference diode with the filter resistor bypassed, then the filter.
        The delays reset while en is low (design note, "Tail, filter and fast start").
      - Rows startup, faststart_open, tail_open_error, tail_after_error and restart (the second
-       enable) at every corner on the startup bench. The tail's own analog configuration at
-       ss_hot is not built yet, since the tail is not drawn.
+       enable) at every corner on the startup bench with all five leaves extracted, and the
+       tail's own configuration (signoff/vco_tail.toml, start-up at ss_hot with only the tail
+       extracted).
    * - W2
      - Filtering alone can't put the bias 10 dB below the core's own devices, and the plan's
        path from the tail current to the frequency had not been measured.
@@ -287,8 +288,10 @@ them (W1 to W5). W3 and W5 belong to the quadrature mode, which is not built yet
      - Rows for the opening of the fast-start path and the tail current then and after it, the
        bias-group row on the model, and a planted delay that never ends. The buffer's locked row
        is at ff_cold.
-     - tests/faults/faststart_stuck.patch, aimed at faststart_open on the startup bench. The
-       buffer's configuration is not built yet, since the buffer is not drawn.
+     - tests/faults/faststart_stuck.patch, aimed at faststart_open on the startup bench, which
+       patches the layout script as well and draws and extracts the tail again. The buffer's
+       configuration (signoff/vco_buffer.toml) holds the output swing at ff_cold with only the
+       buffer extracted.
    * - W5
      - The quadrature configuration would double CI's time.
      - serious
@@ -371,3 +374,44 @@ cases are the reviewer's own estimates from small decks on the kit's models.
      - minor
      - Rewritten.
      - The design note.
+
+Checks added with the drawn tail and buffer
+-------------------------------------------
+
+Drawing the tail and the buffer added these checks. They were not part of a review, and are
+listed here so that each has its covering run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Check
+     - What fails it
+     - Covered by
+   * - DRC, LVS and extraction of the tail
+     - A rule of the kit's deck (LU.b and the wide-metal spacing among them), a device or net
+       that does not match ip/vco_tail.spice
+     - signoff/vco_tail.toml in CI
+   * - Start-up at ss_hot with only the tail extracted (locked)
+     - t90 above 50 ns
+     - signoff/vco_tail.toml in CI
+   * - DRC, LVS and extraction of the buffer
+     - As for the tail, against ip/vco_buffer.spice
+     - signoff/vco_buffer.toml in CI
+   * - Output swing at ff_cold with only the buffer extracted (locked)
+     - Either output below 90 % of vdd
+     - signoff/vco_buffer.toml in CI
+   * - Every row with all five leaves extracted
+     - Any row of the specification or of the project at its corners
+     - signoff/vco.toml in CI
+   * - The buffer's park pull-downs
+     - Their removal from the schematic and the layout script
+       (tests/faults/buffer_park_removed.patch). The first gates then float down with the
+       tank to about 0.3 V, so op and on still sit at vss and the fault shows in the
+       disabled supply current, not at the outputs
+     - Row off_current at tt (off bench), as a fault of signoff/vco.toml
+   * - The tail's two faults on the drawn tail
+     - The enable of the wrong sense and the fast-start delay that never ends, each patched
+       into the layout script as well as the schematic and drawn and extracted again
+     - Rows function (osc bench) and faststart_open (startup bench), as faults of
+       signoff/vco.toml

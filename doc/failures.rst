@@ -545,3 +545,18 @@ into an edge of a few nanoseconds, so the bypass opened slowly while its dummies
 tail current crept up by 1 % before the opening and stepped by -0.8 % at it. Three inverters now
 square that edge, which left 0.34 % after the opening but 1.03 % in the cycle of the opening,
 and the NMOS dummy went from 8 um to 10 um, which gave 0.71 % there (6 um gave 1.37 %).
+
+Tail current kicked at the opening in the drawn tail
+----------------------------------------------------
+With all five leaves extracted, the first whole run of signoff/vco.toml (``make signoff`` in a
+run folder, on the tail as first drawn) missed tail_open_error at tt (1.51 %), ff_cold (1.22 %)
+and ss_cold_bcs (1.37 %), and tail_after_error at ss_cold_bcs (1.07 %), against 1 %. The same
+bench with only the tail schematic gave 0.50 % at tt, so the cause was in the drawn tail. Read
+cycle by cycle, the tail's drain current rose by 1.3 % in the cycle of the opening and fell by
+1.2 % in the next, a doublet rather than a step, which pointed at the two gates of the bypass
+switching apart. The net filtered comes from a minimum inverter (0.5u/1u) after fast, and in
+the layout it also drives the wiring to the bypass PMOS and the NMOS dummy. Scratch runs of the
+startup bench at tt with the extracted netlist changed in both views gave 1.05 % with that
+inverter at 1u/2u, 0.69 % at 2u/4u, and 1.48 % with the NMOS dummy at 12 um instead. The
+inverter is now 2u/4u, which gave 0.23 to 0.69 % at the opening and 0.19 to 0.92 % after it at
+tt, ff_cold, ff_cold_wcs, ss_cold and ss_cold_bcs in those scratch runs.

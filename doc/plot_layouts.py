@@ -3,7 +3,7 @@ import os
 
 import pya
 
-CELLS = ("vco_core", "vco_varactor", "vco_bank")
+CELLS = ("vco_core", "vco_varactor", "vco_bank", "vco_tail", "vco_buffer")
 TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech")
 SIZE = 480
 

@@ -1,4 +1,4 @@
-* VCO24 top level with estimated wire loads
+* VCO24 top level with estimated loads of the wiring between blocks
 .subckt vco vdd vss iref en vtune b0 b1 b2 op on
 
 xtail vdd iref en ts vbp vss vco_tail
@@ -12,7 +12,6 @@ xbuf vdd en tp tn op on vss vco_buffer
 * tank nets run from the core to the coil, varactor, bank and buffer
 xwtp tp vss cparasitic c=30f
 xwtn tn vss cparasitic c=30f
+* ts runs from the tail to the core
 xwts ts vss cparasitic c=20f
-xwop op vss cparasitic c=10f
-xwon on vss cparasitic c=10f
 .ends vco

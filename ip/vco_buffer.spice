@@ -11,7 +11,9 @@ xpe en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * 216 fF, large against the inverter gate so little tank swing is lost
 xcc_p ip gate_p cap_cmim w=12u l=12u
 * 31 kOhm self-bias, high enough to keep tank loading low, still settles within a few ns
-xrf_p mid_p fb_p vss rppd w=0.5u l=60u b=0
+* Drawn in four strips of 14.455 um. The model's leff, (b+1) l + (2 weff / 1.85 + ps) b with
+* weff = w + 6 nm, is 60.00 um, the same as one straight 60 um strip.
+xrf_p mid_p fb_p vss rppd w=0.5u l=14.455u b=3 ps=0.18u
 * Self-bias switch, a transmission gate on the gate side. An NMOS alone turned off over the top
 * of the gate swing and held the gate 124 mV above the mean of mid at tt, against 8 mV here.
 * PMOS twice the NMOS for an even on-resistance, both small against the 31 kOhm.
@@ -28,7 +30,7 @@ xp2_p op mid_p vdd vdd sg13_lv_pmos w=15u l=0.13u ng=10 as=3.3p ad=2.85p ps=22.4
 
 * on side
 xcc_n in gate_n cap_cmim w=12u l=12u
-xrf_n mid_n fb_n vss rppd w=0.5u l=60u b=0
+xrf_n mid_n fb_n vss rppd w=0.5u l=14.455u b=3 ps=0.18u
 xswn_n fb_n en gate_n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xswp_n fb_n en_b gate_n vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpd_n gate_n en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -11,7 +11,8 @@ xms iref vbp x x sg13_lv_pmos w=8.5u l=0.13u ng=2 as=2.89p ad=1.615p ps=18.36u p
 * Only 100 kOhm against 6 pF: 1.2 MOhm quiets the bias by another 6 dB at ff_cold, but the
 * divider's benefit then falls below 2.5 dB, because most of it is the bias term. The 6 pF
 * keeps the bypass's charge small on the gate when the fast start ends.
-xrf iref vg vss rppd w=0.5u l=193u b=0
+* folded in 14 strips as drawn, the model's effective length stays 193u
+xrf iref vg vss rppd w=0.5u l=13.11u b=13 ps=0.18u
 xcf vg vdd cap_cmim w=64u l=64u
 
 * filter bypass, closed while en is low and through the fast start
@@ -46,7 +47,8 @@ xibn enbuf enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 xibp enbuf enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * boost ends near 15 ns
-xrd1 enbuf d1 vss rppd w=0.5u l=77u b=0
+* folded in 8 strips as drawn, the model's effective length stays 77u
+xrd1 enbuf d1 vss rppd w=0.5u l=8.99u b=7 ps=0.18u
 xcd1 d1 vss cap_cmim w=18u l=18u
 xrs1 d1 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * boost = en and not d1
@@ -58,7 +60,8 @@ xbin boostb boost vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 xbip boostb boost vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * bypass opens after the reference has settled the gate at the slowest corner
-xrd2 enbuf d2 vss rppd w=0.5u l=473u b=0
+* folded in 32 strips as drawn, the model's effective length stays 473u
+xrd2 enbuf d2 vss rppd w=0.5u l=14.08u b=31 ps=0.18u
 xcd2 d2 vss cap_cmim w=18u l=18u
 xrs2 d2 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * three inverters square the delay's slow edge, so that the bypass and its dummies switch
@@ -69,8 +72,10 @@ xs2n sharp2 sharp1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 xs2p sharp2 sharp1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs3n fast sharp2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs3p fast sharp2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xfin filtered fast vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xfip filtered fast vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The last inverter drives the bypass PMOS and the NMOS dummy, 18u of gate and their wiring. At
+* 0.5u/1u its edge lagged fast enough in the drawn tail to kick the tail by 1.5 % at tt.
+xfin filtered fast vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfip filtered fast vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * enable switch, pulls the tail and vbp mirror gates to vdd while en is low
 xen vg en vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
