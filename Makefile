@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/vco.toml
+QUAD := signoff/vco_quad.toml
 ANALOG := signoff/vco_core.toml signoff/vco_varactor.toml signoff/vco_bank.toml signoff/vco_tail.toml signoff/vco_buffer.toml
 CROSSINGS := ss_hot_bcs ff_hot_low tt_wcs tt_bcs
 SCRIPTS := $(filter-out %_extract.py layout/merge_fingers.py,$(wildcard layout/*.py))
@@ -39,18 +40,21 @@ plots:
 
 # signoff exits 1 on FAIL and 2 on ERROR; OPEN (only pending rows failing) exits 0.
 # The configurations run side by side, each in its own folder, because each one ends on its
-# longest bench with most cores idle. The analog ones take a core each and the models one the rest.
+# longest bench with most cores idle. The analog ones take a core each, the quadrature one half of
+# the cores and the single VCO's models one all of them, so the cores stay busy to the end.
 CORES := $(shell nproc)
+HALF := $(shell echo $$(( $$(nproc) / 2 > 0 ? $$(nproc) / 2 : 1 )))
 signoff:
 	@mkdir -p build
-	@pids=""; for config in $(CONFIG) $(ANALOG); do \
+	@pids=""; for config in $(CONFIG) $(QUAD) $(ANALOG); do \
 	  name=$$(basename $$config .toml); cores=1; \
 	  if [ $$config = $(CONFIG) ]; then cores=$(CORES); fi; \
+	  if [ $$config = $(QUAD) ]; then cores=$(HALF); fi; \
 	  signoff run $$config -j $$cores --out build/signoff/$$name > build/signoff-$$name.log 2>&1 & \
 	  pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIG) $(ANALOG); do cat build/signoff-$$(basename $$config .toml).log; done; \
+	for config in $(CONFIG) $(QUAD) $(ANALOG); do cat build/signoff-$$(basename $$config .toml).log; done; \
 	exit $$status
 
 pending:
@@ -65,7 +69,8 @@ crossings:
 	  done; \
 	done
 
-# Fixed-seed mismatch outside CI: 30 samples of the short benches at tt, 10 of tune at ss_hot.
+# Fixed-seed mismatch outside CI: 30 samples of the short benches at tt, 10 of tune at ss_hot,
+# and 30 samples of the quadrature pair's quad_osc at tt.
 # A missed row is printed and the next bench still runs; the target fails at the end.
 mismatch:
 	@status=0; \
@@ -73,6 +78,7 @@ mismatch:
 	  signoff sim design/mismatch.toml $$bench --corner tt --out build/mismatch/$$bench || status=1; \
 	done; \
 	signoff sim design/mismatch.toml tune --corner ss_hot --out build/mismatch/tune || status=1; \
+	signoff sim design/quad_mismatch.toml quad_osc --corner tt --out build/mismatch/quad_osc || status=1; \
 	exit $$status
 
 # The divider bench's kicks against half their size and the other sign, and 16 phases on a
@@ -86,7 +92,7 @@ divider-checks:
 	DIVIDER_KICK_PCT=0.5 signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/half || status=1; \
 	DIVIDER_KICK_SIGN=-1 signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/negative || status=1; \
 	DIVIDER_KICK_SIGN=-1 DIVIDER_KICK_PCT=0.5 signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/negative_half || status=1; \
-	DIVIDER_PHASES=32 DIVIDER_STEP_PS=1 signoff sim design/divider_checks.toml divider --corner tt --out $(CHECKS)/fine || status=1; \
+	DIVIDER_PHASES=32 DIVIDER_STEP_PS=1 signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/fine || status=1; \
 	$(PYTHON) -m vco24.divider_check $(CHECKS)/base/spec/divider/tt \
 	  $(foreach run,half negative negative_half fine,$(CHECKS)/$(run)/spec/divider/tt) || status=1; \
 	exit $$status
@@ -107,10 +113,11 @@ noise-curves:
 	done
 
 # The runs behind the datasheet's plots, outside CI: tuning and phase-noise curves, a start-up
-# run and a divider run at tt
+# run and a divider run at tt, and the quadrature pair at tt
 datasheet-runs: curves noise-curves
 	signoff sim $(CONFIG) startup --corner tt --samples 0 --out build/startup
 	signoff sim $(CONFIG) divider --corner tt --out build/divider
+	signoff sim $(QUAD) quad_osc --corner tt --samples 0 --out build/quad
 
 # Datasheet PNGs in doc/ from the runs of make datasheet-runs. Needs matplotlib
 # (doc/requirements.txt), so set PYTHON to an environment that has it.
@@ -121,3 +128,4 @@ datasheet-plots:
 	$(DATASHEET) startup --run $(RUN) --source extracted build/startup
 	$(DATASHEET) isf --run $(RUN) --source schematic build/divider
 	$(DATASHEET) noise --run $(RUN) --source model $(foreach corner,$(NOISE_CORNERS),build/noise/$(corner)/spec/model/$(corner)/model.json)
+	$(DATASHEET) quadrature --run $(RUN) --source extracted build/quad

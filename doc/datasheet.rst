@@ -337,6 +337,83 @@ The drawn cells, from ``make plots``.
 .. image:: vco_tail.png
 .. image:: vco_buffer.png
 
+Quadrature mode
+---------------
+
+Two VCO24 cores coupled by vco_qcouple make a quadrature source (ip/vco_quad.spice), with B's
+outputs lagging A's by a quarter period. The pins are those of the single VCO with a reference
+input and two outputs for each core (irefa, irefb, opa, ona, opb, onb). The figures below come
+from run Q1, ``signoff run signoff/vco_quad.toml`` on the tree of this datasheet, with the five
+leaves of each core extracted and the coupling block and the wiring between blocks estimated
+(schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_cold_bcs
+   * - Quadrature error (deg)
+     - at most 1
+     - 0.14
+     - 0.18
+     - 0.14
+     - 0.15
+     - 0.19
+   * - Frequency at code 4, vtune 0.6 V (GHz)
+     -
+     - 2.4006
+     - 2.3209
+     - 2.3214
+     - 2.4844
+     - 2.4910
+   * - Swing of the worse core (Vpp)
+     - at least 0.8
+     - 1.447
+     - 1.093
+     - 1.796
+     - 1.662
+     - 1.816
+   * - Power (mW)
+     - at most 17 at tt
+     - 8.57
+     - 6.91
+     - 7.01
+     - 10.11
+     - 7.04
+   * - Start-up t90 from tank noise (ns)
+     - at most 50
+     - 23.9
+     - 56.5, missed
+     - 33.2
+     - 12.3
+     - 24.1
+   * - B's lag behind A after a wrong-sense kick (deg)
+     - 45 to 135
+     - 89.99
+     - 90.00
+     - 90.86
+     - 90.02
+     - -89.67, missed
+
+The band edges of the pair are 2.371 GHz (code 7, vtune 0.2 V, ss_cold_bcs) and 2.489 GHz
+(code 0, vtune vdd - 0.2 V, ss_hot). Over 8 mismatch samples at tt the quadrature error is 0.03
+to 2.16 degrees, one sample above the 2 degree row. Kicked into the wrong sense, the pair turns
+round at four corners but stays in the wrong sense at ss_cold_bcs, and its start-up at ss_hot
+takes 56.5 ns, so three of its rows are missed (README, signoff/pending).
+
+The pair's phase noise is not given yet, because the model on the pair (both cores and the
+coupling block's own sources) is not built (signoff/pending).
+
+Three cycles of the pair at tt, code 4 and vtune 0.6 V, from 60 ns after a kick on core A alone
+(quad_osc bench of Q1, transistors with the leaves extracted).
+
+.. image:: datasheet_quadrature.png
+
 Changes from the 180 nm original
 --------------------------------
 

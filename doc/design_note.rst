@@ -3,7 +3,9 @@ VCO24 design note
 
 This note explains VCO24 as built, at the typical corner first and then over corners. Figures
 name their run. R5 is the README's run, ``make signoff`` on the tree of the README, which runs
-``signoff run`` on every configuration, with all five leaves drawn and extracted. R4 is
+``signoff run`` on every configuration, with all five leaves drawn and extracted, before the
+quadrature mode was added. Q1 is ``signoff run signoff/vco_quad.toml`` on the tree of this note,
+the quadrature pair's run, and the single VCO's circuits are those of R5. R4 is
 ``.ci/run`` on a clean clone with the same circuits before the tail and the buffer were drawn,
 so with the core, the varactor and the bank extracted and the tail and buffer schematic. R3 is
 the same on the circuits before the tail's filter and fast start, and R2 before the tail
@@ -240,9 +242,8 @@ phases on a 1 ps step, against the base run. Its record is in the table below.
 The table holds that run (2026-12-26), made on the circuits of R4, with the varactor and bank
 extracted and the tail and buffer schematic, as they were before the tail and the buffer were
 drawn. The runs of -1 % kicks and of 32 phases passed the bench's 30 minutes on a loaded machine
-and were started again. The first then ended in time. The second, made again through
-design/divider_checks.toml, which multiplies the time-outs by four, had not ended when this
-record was written, so its row is missing and the phase count and step stand unchecked on these
+and were started again. The first then ended in time. The second, made again with its
+time-outs multiplied by four, had not ended when this record was written, so its row is missing and the phase count and step stand unchecked on these
 circuits (R2's record held them within 7.3 % rms). The dphi/dq columns give the rms difference from the base run over one cycle, as a
 share of the base run's rms, for dp, gp and tp, with ts apart because its kicks are a thirtieth
 of the others in charge. Every run moves pn_gain_db by at most 0.03 dB and the dphi/dq of the
@@ -834,6 +835,204 @@ judge. The opening moved from 90.3 to 97.3 ns. The tail current's distance from 
 spread from 0.09 to 3.3 % at the opening and from 0.24 to 2.8 % after it, but those figures are
 not meaningful under mismatch, because the settled copies of the tail that give the final value
 draw mismatch of their own, so the 1 % rows are judged on the nominal circuit only.
+
+Quadrature mode
+---------------
+The quadrature mode is two VCO24 cores, A and B, each with its own tail, coil, varactor, bank
+and buffer, sharing en, vtune and the code (``ip/vco_quad.spice``). The coupling block
+``ip/vco_qcouple.spice`` puts an NMOS pair of 48 um on each core's tank nodes, in parallel with
+that core's own NMOS pair and fed from the same PMOS tail through the coil. The gates of B's pair
+are driven from A's tank directly (tpb from tna, tnb from tpa), and those of A's pair from B's
+tank crossed (tpa from tpb, tna from tnb), each through a series rppd of about 1 kOhm and a
+0.5 pF MIM, and biased at vbn through 20 kOhm. vbn is the common mode of the four tank nodes,
+taken through four 20 kOhm rppd into a 0.6 pF MIM. In this core the NMOS gates sit on the tank,
+so the tank common mode is the cores' own NMOS gate bias, and the coupling pairs run at the
+cores' current density once their gates have settled to vbn through the 20 kOhm, about 11 ns
+after the tails turn on (review finding Q3).
+
+Each tank node carries 50 fF of estimated wiring in the pair against 30 fF in the single VCO,
+for its run to the coupling block between the cores. The coupling block is schematic, so the
+pair's rows are judged with the five leaves of each core extracted and the coupling block and
+the wiring between blocks estimated.
+
+.. list-table:: Ports of vco_quad
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - vdd, vss
+     - supply, 1.2 V
+   * - irefa, irefb
+     - 100 uA reference sunk to ground, one for each core's tail, off while en is low
+   * - en
+     - enable of both cores, high enables
+   * - vtune, b0 b1 b2
+     - tuning voltage and bank code, shared by both cores
+   * - opa ona, opb onb
+     - the buffered outputs of A and B, 50 fF each; B lags A by a quarter period
+
+Choice of the sense and the phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With Y the tank admittance, g the core's own negative conductance and Gc H the coupling
+transconductance with the network's transfer H, the two cores obey (Y - g) Va = -Gc H Vb and
+(Y - g) Vb = Gc H Va, so (Y - g) = +-j Gc H. For plain coupling (H real) both roots are
+oscillations of equal strength, one for each sense, at f0 (1 +- m/2Q), and nothing but the start
+chooses between them. With a lag phi in H, the root with B lagging A needs g = G - Gc |H| sin phi
+(the coupling adds negative conductance) and lies above resonance by Gc |H| cos phi / (2 C) in
+angular frequency, while the other sense needs g = G + Gc |H| sin phi. So a lag favours B lagging A and pulls the
+pair upwards, and a lead would favour the other sense and pull it down. We chose a lag because
+the pair's tight edge is the top of the band at ss_hot, where the coupling block's drain and
+network capacitance and the extra wiring pull the band down, and the lag's upward pull gives
+some of it back. The top at ss_hot was 2.508 GHz with the 0.3 kOhm network and 2.489 GHz with
+the taken 1 kOhm, against 2.496 GHz for the single VCO (R5).
+
+The phase network is an RC lag: a series rppd into the coupling gate's own capacitance, with a
+MIM to block the tank's DC so that the gate can be biased at vbn. The lag costs coupling
+strength (|H| is near cos phi), and the rppd loads the other tank with about omega C sin phi cos
+phi of loss. A stronger lag also leaves less upward pull, cos squared phi.
+
+A phase-only analysis (Adler's equation on both cores) says that any lag makes the wrong sense
+unstable. The simulated pair is not so simple. Kicked into the wrong sense at enable (a decaying
+2 mA differential current into each tank at 2.44 GHz, B's a quarter period ahead of A's), the
+wrong sense held for the whole run with 24 um pairs at every lag tried, and with 48 um pairs at
+the smallest lag. The wrong sense then has the lower swing and decays slowly, and it turns round
+only once its swing has fallen far enough. The core's strong amplitude-to-frequency conversion
+(the varactor and the device capacitances follow the swing) holds it, since a phase error of
+one core changes both cores' swings in opposite directions. That explanation is ours and was
+not checked by a run of its own. A wider pair and a larger lag both make the turn faster, and
+the wider pair also lowers the phase error that a mismatch between the two tanks leaves. The
+table holds the candidates, each run with ``signoff sim signoff/vco_quad.toml BENCH --corner
+CORNER`` in a scratch copy of the tree with only the coupling block changed (tt unless named,
+all five leaves of both cores extracted). Their errors were read over 20 cycles from 40 ns, and
+their kicks ran 100 to 250 ns on a 5 ps step, before the benches took their final lengths; run
+Q1 below has the taken block's figures on the final benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling pair, series rppd
+     - Error at tt, nominal
+     - Worst of 8 mismatch samples at tt
+     - Wrong-sense kick
+     - Top of the band at ss_hot
+   * - 16 um, 0.5 kOhm
+     - 2.4 deg at 40 ns, still settling with a time constant near 16 ns
+     - not run
+     - held for 100 ns
+     - not run
+   * - 24 um, 0.5 kOhm
+     - 0.30 deg
+     - not run at tt; 4.24 deg at ss_hot, 2.72 deg at ff_cold (7 samples each)
+     - held for 100 ns, also from seeds of 50 uA and 200 uA
+     - not run
+   * - 24 um, 1.2 and 2.0 kOhm
+     - not run
+     - not run
+     - held for 100 ns
+     - not run
+   * - 48 um, 0.3 kOhm
+     - 0.24 deg
+     - 2.22 deg, sample 4
+     - held for 100 ns
+     - 2.508 GHz
+   * - 48 um, 0.5 kOhm
+     - 0.16 deg
+     - 2.25 deg, sample 4
+     - turned after about 100 ns
+     - not run
+   * - 48 um, 1.0 kOhm (taken)
+     - 0.05 deg
+     - 1.91 deg, sample 4
+     - turned after about 75 ns; 45 ns at ss_hot, 105 ns at ff_cold, still turning at 130 ns
+       at ss_cold
+     - 2.489 GHz
+
+The taken pair is 3/4 of the core's NMOS width at equal gate bias. That ratio is not the
+coupling ratio m of the analysis, which the network's attenuation and the devices' large-signal
+operation reduce, and m was not measured. A weaker pair left the phase error of a mismatched
+pair above 2 degrees (24 um at ss_hot and ff_cold, 48 um with less lag at tt) and the wrong
+sense stable. The price is the coupling pairs' own noise on the tanks,
+which the pair's model would show and which is not built yet (signoff/pending), and power that
+stays in each core's tail, since the coupling pair shares the tail current with the core's NMOS.
+
+Figures of the pair
+~~~~~~~~~~~~~~~~~~~
+Run Q1 (``signoff run signoff/vco_quad.toml`` on the tree of this note) gives these figures at
+the five corners, with the five leaves of each core extracted and the coupling block schematic.
+The quadrature error is B's lag behind A less 90 degrees, read from the zero crossings of both
+differential tank voltages over 20 cycles from 60 ns of the quad_osc run, against the period of
+the same cycles. The kicked start runs 200 ns on a 10 ps step, and its lag is read over the
+last 12 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Frequency at code 4, vtune 0.6 V (GHz)
+     - Quadrature error (deg)
+     - Swing A, B (Vpp)
+     - Power (mW)
+     - t90 from noise (ns)
+     - Lag from noise (deg)
+     - Lag after the wrong-sense kick (deg)
+   * - tt
+     - 2.4006
+     - 0.14
+     - 1.447, 1.449
+     - 8.57
+     - 23.9
+     - 89.99
+     - 89.99
+   * - ss_hot
+     - 2.3209
+     - 0.18
+     - 1.093, 1.094
+     - 6.91
+     - 56.5
+     - 89.95
+     - 90.00
+   * - ss_cold
+     - 2.3214
+     - 0.14
+     - 1.796, 1.800
+     - 7.01
+     - 33.2
+     - 89.99
+     - 90.86
+   * - ff_cold
+     - 2.4844
+     - 0.15
+     - 1.662, 1.664
+     - 10.11
+     - 12.3
+     - 89.99
+     - 90.02
+   * - ss_cold_bcs
+     - 2.4910
+     - 0.19
+     - 1.816, 1.819
+     - 7.04
+     - 24.1
+     - 89.99
+     - -89.67
+
+The band edges of the pair are 2.371 GHz at code 7 and vtune 0.2 V at ss_cold_bcs and 2.489 GHz
+at code 0 and vdd - 0.2 V at ss_hot, with B lagging A by 89.8 degrees at both. Over 8 mismatch
+samples at tt the quadrature error is 0.03 to 2.16 degrees, so one sample misses the 2 degree
+row, and the lag from tank noise is 89.0 to 92.0 degrees. Three rows are missed: the mismatch
+sample, the start-up at ss_hot (56.5 ns against 50 ns, where the single VCO takes 47.7 ns in
+R5), and the wrong-sense start at ss_cold_bcs, which stays in the wrong sense for the whole run,
+so at that crossing the pair is bimodal. The wrong-sense start turns round after about 155 ns at
+ss_cold. The pair's phase noise needs the model on the pair, which is not built. All of these
+stand in signoff/pending.
+
+``make mismatch`` adds 30 fixed-seed samples of the pair's quad_osc bench at tt
+(design/quad_mismatch.toml, 2026-12-26, on the circuits of Q1). The quadrature error spans 0.02
+to 2.77 degrees, five samples lie above 2 degrees (the worst is sample 14), and B's lag has a
+mean of 90.26 degrees and a standard deviation of 1.20 degrees. The frequency spans 2.3998 to
+2.4015 GHz, each core's swing 1.419 to 1.470 Vpp, and the power 8.47 to 8.65 mW. So at about
+1.2 degrees of sigma the pair misses the 2 degree row in about one sample in six. Meeting it
+would take a stronger coupling or better-matched tanks, and no pair wider than 48 um was tried.
 
 Budgets missed
 --------------

@@ -5,7 +5,7 @@ The plan of VCO24 was reviewed before design work, by reviewers who read only th
 specification and the plan (findings F1 to F11), and a second reading of the plan followed
 (findings C1 to C3). The first cut and the plan for its next steps were reviewed later
 (findings R1 to R4 and V1 to V5), then the drawn VCO with the plan for a quiet bias (W1 to W5),
-and the tail's new topology with its fast start (T1 to T9). Each row gives the failing case, its severity, the fix or the reason for
+the tail's new topology with its fast start (T1 to T9), and the quadrature mode (Q1 to Q9). Each row gives the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it in this project. Runs are named as in the README and the design note.
 
 Findings of the first review
@@ -242,7 +242,7 @@ Findings of the review of the drawn VCO
 
 The drawn VCO and the plan for its next steps (a quiet bias with a fourth attempt at the
 mechanism, the tail and buffer drawn, a quadrature mode) went to one reviewer who had no part in
-them (W1 to W5). W3 and W5 belong to the quadrature mode, which is not built yet.
+them (W1 to W5). W3 and W5 belong to the quadrature mode.
 
 .. list-table::
    :header-rows: 1
@@ -278,9 +278,15 @@ them (W1 to W5). W3 and W5 belong to the quadrature mode, which is not built yet
    * - W3
      - The quadrature pair leaves the band and its sense is not set by wiring.
      - serious
-     - A phase-shifting coupling network biased from vbn, with the band margin in the shared
-       varactor and bank.
-     - Not built yet (quadrature mode: quad_edges, the sense rows and the coupling-sense fault).
+     - An RC lag in each coupling path (about 1 kOhm into the 48 um coupling gate behind a
+       0.5 pF MIM), biased from vbn, the tank common mode. The lag picks B lagging A and pulls
+       the pair above the tank's resonance, so the shared varactor and bank were not widened.
+       A wrong-sense start held with weaker pairs or a smaller lag (design note, "Quadrature
+       mode", and Design failures).
+     - quad_edges at ss_hot and ss_cold_bcs, the sense rows of quad_startup at every corner and
+       in 8 samples at tt, quad_kick (a start kicked in the wrong sense that must turn round) at
+       every corner, and tests/faults/quad_wrong_sense.patch on quad_sense, all in
+       signoff/vco_quad.toml.
    * - W4
      - Nothing failed if the fast start broke, and the buffer's locked row named the wrong
        corner.
@@ -295,8 +301,13 @@ them (W1 to W5). W3 and W5 belong to the quadrature mode, which is not built yet
    * - W5
      - The quadrature configuration would double CI's time.
      - serious
-     - The configurations run side by side in make test, each in its own folder.
-     - The README's CPU table from a whole run. The quadrature part is not built yet.
+     - The configurations run side by side in make test, each in its own folder, with the
+       quadrature one on half of the cores. Its benches were trimmed to the times their
+       figures need (quad_osc 70 ns, quad_startup 100 ns, quad_kick 200 ns on a 10 ps step), and
+       the pair's model is not built yet.
+     - The README's run-time section. The quadrature configuration alone took 23 min 30 s and
+       137 CPU minutes on 8 cores (run Q1), well above the 40 CPU minutes that the review
+       budgeted, and ci_run_time stays in signoff/pending.
 
 Findings of the review of the tail's fast start
 -----------------------------------------------
@@ -377,6 +388,96 @@ cases are the reviewer's own estimates from small decks on the kit's models.
 
 Checks added with the drawn tail and buffer
 -------------------------------------------
+
+Findings of the review of the quadrature mode
+---------------------------------------------
+
+The quadrature mode (the design note's "Quadrature mode", with the figures of the candidates) went to one reviewer who read only the specification and that section of the note
+(Q1 to Q9). The figures of the failing cases are the reviewer's own hand estimates, and the
+reviewer ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The wrong-sense turn was not shown at ss_cold, not run at ss_cold_bcs, and late at
+       ff_cold, and the kick was run at one vtune and code only.
+     - serious
+     - The kick bench runs 200 ns at every corner of the configuration, ss_cold_bcs among them.
+       Other codes and the vtune of the steepest tuning were not run.
+     - Rows quad_kicked_wrong and quad_turn at the five corners (quad_kick bench). In run Q1
+       the pair turned round at four corners (after about 155 ns at ss_cold) and stayed in the
+       wrong sense at ss_cold_bcs, so quad_turn is pending.
+   * - Q2
+     - Coupling between the two cores that acts alike in both directions (coil to coil, or
+       capacitance between like tank nets) fights quadrature, and about 0.1 % of coil coupling
+       or a few fF between like nets is worth about a degree.
+     - serious
+     - Not fixed. The coils are lumped and the wiring between the cores is estimated to ground
+       only, so no bench can show it yet.
+     - Not covered; signoff/pending (quad_core_coupling).
+   * - Q3
+     - At enable the coupling gates settle to vbn through 20 kOhm and about 0.57 pF (about
+       11 ns), so at ss_cold the coupling is weak while the sense is decided, and one noise
+       seed a corner can't show a rare wrong start.
+     - moderate
+     - Not fixed in this version; a smaller gate resistor would settle faster.
+     - Rows quad_startup_sense at five corners and quad_startup_sense_mismatch in 8 samples at
+       tt, each with its own tank noise, met in run Q1. Several seeds at ss_cold were not run
+       (signoff/pending, quad_enable_sense).
+   * - Q4
+     - The pair's phase noise is not estimated, and the series rppd of the lag network makes
+       noise at a poor phase of the other tank's cycle.
+     - moderate
+     - The model on the pair is not built.
+     - Row quad_phase_noise, pending as not built.
+   * - Q5
+     - The top of the band at ss_hot has about 9 MHz of margin, and the 20 fF of wiring
+       between the cores is an estimate.
+     - moderate
+     - None in this version.
+     - Row quad_high at ss_hot (quad_edges). 2.489 GHz in run Q1.
+   * - Q6
+     - The worst of 8 mismatch samples passed by 0.09 degrees, the error is read at the tanks
+       rather than at the outputs, and no mismatch was run at ss_hot on the taken block.
+     - moderate
+     - The error is read from the tank voltages, as the plan defines it.
+     - Row quad_error_mismatch at tt. In run Q1 the worst sample gave 2.16 degrees, read from
+       60 ns once the ss_cold error was found still settling at 40 ns, so the row is pending.
+       The measurement's known-answer tests
+       (tests/test_measure.py) include lags of 30, 90, -90 and 179 degrees, and the output
+       lag and the ss_hot samples were not run.
+   * - Q7
+     - No swing row for the pair at ss_hot.
+     - moderate
+     - The pair has swing rows for each core at every corner.
+     - Rows quad_swing_a and quad_swing_b (quad_osc). 1.09 Vpp at ss_hot in run Q1.
+   * - Q8
+     - A reference of one core arriving late, or a short en-low pulse, starts the pair from
+       states that no row covers.
+     - minor
+     - None.
+     - Not covered; signoff/pending (quad_enable_sense).
+   * - Q9
+     - Claims in the note without a run: the coupling ratio m, the cause of the wrong sense
+       holding, and a weaker pair's error at tt.
+     - minor
+     - The note now says which of these were not measured.
+     - The design note, "Quadrature mode".
+
+The reviewer found no problem with the start-up at ss_hot, estimating that the coupling slows
+the growth by a few ns. The run disagrees: the pair's t90 at ss_hot is 56.5 ns in run Q1, over the 50 ns of
+quad_t90, which stays in signoff/pending. The reviewer also found no slow mode or latch between
+the cores at ff_cold_wcs (the positive feedback of opposite common-mode moves through the MIM
+path is about 0.67, below one), no loss of headroom at ss_cold (the tank common mode falls by
+15 to 45 mV, away from the PMOS side), and nothing at en falling. ff_cold_wcs is not a corner of
+the quadrature configuration, so no run covers the first of these.
 
 Drawing the tail and the buffer added these checks. They were not part of a review, and are
 listed here so that each has its covering run.

@@ -560,3 +560,48 @@ startup bench at tt with the extracted netlist changed in both views gave 1.05 %
 inverter at 1u/2u, 0.69 % at 2u/4u, and 1.48 % with the NMOS dummy at 12 um instead. The
 inverter is now 2u/4u, which gave 0.23 to 0.69 % at the opening and 0.19 to 0.92 % after it at
 tt, ff_cold, ff_cold_wcs, ss_cold and ss_cold_bcs in those scratch runs.
+
+Quadrature pair kept a start in the wrong sense
+-----------------------------------------------
+The first pair had 16 um coupling pairs behind 0.5 kOhm of series rppd, a lag of about 30
+degrees. From a kick on core A alone it locked with B lagging A, but its phase settled with a
+time constant near 16 ns at tt, and kicked into the wrong sense at enable (a decaying 2 mA
+differential current into each tank, B's a quarter period ahead of A's, quad_kick deck) it
+stayed there for the whole 100 ns run. 24 um pairs settled within about 6 ns but kept the wrong
+sense with 0.5, 1.2 and 2.0 kOhm of series rppd, and also from wrong-sense seeds of only 50 uA
+and 200 uA. With 48 um, 0.3 kOhm kept it too, while 0.5 kOhm turned the pair round after about
+100 ns and 1.0 kOhm after about 75 ns at tt. The wrong sense holds because the swing and the
+frequency move together in this core, so a phase error of one core shifts both swings in a way
+that pulls the pair back. The taken block has 48 um pairs and 1.0 kOhm (design note, "Quadrature
+mode"). Each run was ``signoff sim signoff/vco_quad.toml BENCH --corner tt`` in a scratch copy of
+the tree with only the coupling block changed.
+
+Quadrature error over mismatch above 2 degrees
+----------------------------------------------
+With 24 um coupling pairs, seven fixed-seed mismatch samples of the quad_osc bench gave up to
+4.24 degrees of quadrature error at ss_hot and 2.72 degrees at ff_cold (a scratch run that
+carried the samples to those corners). The same sample, the fourth, is the worst at every
+corner. A stronger coupling holds the phase against the frequency difference of the two tanks,
+so the pairs went to 48 um, which gave 2.22 degrees at tt with 0.3 kOhm, 2.25 degrees with
+0.5 kOhm and 1.91 degrees with the taken 1.0 kOhm, against at most 2 degrees.
+
+Quadrature error still settling at ss_cold
+------------------------------------------
+A first run of signoff/vco_quad.toml, stopped after its quad_osc and quad_startup benches, read
+the error over 20 cycles from 40 ns of a 50 ns quad_osc run, and gave 1.20 degrees at ss_cold
+against at most 1 degree. The lag there was still
+moving towards 90 degrees with a time constant near 14 ns (84.1 degrees at 22 ns, 88.5 at
+40 ns), while it had settled at the other corners. The bench now runs 70 ns and reads the error
+from 60 ns, which gave 0.14 degrees at ss_cold in run Q1. The later window also raised the
+worst mismatch sample from 1.91 to 2.16 degrees, since that sample was still moving away from
+90 degrees at 40 ns.
+
+Start-up of the pair at ss_hot over 50 ns
+-----------------------------------------
+The same first run gave a t90 of 52.1 ns at ss_hot on an 80 ns start, whose last 30 ns were
+still growing, and run Q1 (100 ns, the final swing from the last 20 ns) gave 56.5 ns against at
+most 50 ns, where the single VCO takes 47.7 ns (R5). The tanks stay below a few mV for about
+40 ns and then grow, so the pair grows from tank noise more slowly than the single core. The
+coupling networks load each tank with the loss of their series rppd, and each tank node carries
+20 fF more of estimated wiring, which we take to be the cause, though no run separated them. No
+fix was tried, and quad_t90 stays in signoff/pending.

@@ -112,6 +112,32 @@ def read_startup(folder):
     return (mids / NS - ENABLE_NS), amplitudes, figures
 
 
+QUAD_NAMES = ["tpa", "tna", "tpb", "tnb", "opa", "ona", "opb", "onb", "isupply"]
+
+
+def read_quad(folder, start=60 * NS, cycles=3):
+    """Three cycles of a quad_osc run from the first rising crossing of tank A after start.
+
+    Returns the time in ns from that crossing, the two differential tanks and the four outputs,
+    and the frequency and B's lag behind A over the bench's 20-cycle window.
+    """
+    path = find_one(folder, "quad_osc.txt")
+    try:
+        table = measure.read_table(path, QUAD_NAMES)
+        time = table["time"]
+        tank_a, tank_b = post.quad_tanks(table)
+        frequency = measure.frequency(time, tank_a, start, 20)[0]
+        lag = measure.quadrature_lag(time, tank_a, tank_b, start, 20)
+    except measure.MeasureError as error:
+        raise PlotError(f"{path}: {error}") from None
+    first = measure.crossings(time, tank_a, 0.0, "rise")
+    first = first[first >= start][0]
+    keep = (time >= first) & (time <= first + cycles / frequency)
+    traces = {"tank A": tank_a[keep], "tank B": tank_b[keep]}
+    for name in ("opa", "ona", "opb", "onb"):
+        traces[name] = table[name][keep]
+    return (time[keep] - first) / NS, traces, {"fosc_ghz": frequency / 1e9, "b_lag_deg": lag}
+
 def read_json(path):
     try:
         with open(path) as handle:
@@ -310,6 +336,25 @@ def plot_noise(paths, run, source, out):
     save(canvas, out)
 
 
+def plot_quadrature(folder, run, source, out):
+    time, traces, figures = read_quad(folder)
+    canvas, grid = figure("quadrature pair, tanks and outputs", run, source, 2, 1, 5)
+    tanks, outputs = grid[0, 0], grid[1, 0]
+    for name, colour in (("tank A", "black"), ("tank B", "tab:red")):
+        tanks.plot(time, traces[name], linewidth=1, color=colour, label=name)
+    tanks.set_ylabel("tp - tn (V)")
+    tanks.set_title(f"{figures['fosc_ghz']:.4f} GHz, B lags A by {figures['b_lag_deg']:.2f} degrees", fontsize=9)
+    tanks.legend(fontsize=7, loc="upper right")
+    for name, colour, style in (("opa", "black", "-"), ("ona", "black", "--"), ("opb", "tab:red", "-"),
+                                ("onb", "tab:red", "--")):
+        outputs.plot(time, traces[name], linewidth=1, color=colour, linestyle=style, label=name)
+    outputs.set_ylabel("output (V)")
+    outputs.set_xlabel("time from a rising crossing of tank A (ns)")
+    outputs.legend(fontsize=7, loc="upper right", ncol=4)
+    for axes in (tanks, outputs):
+        axes.set_xlim(0, time[-1])
+    save(canvas, out)
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     plots = parser.add_subparsers(dest="plot", required=True)
@@ -318,6 +363,7 @@ def main(argv=None):
         "startup": (plot_startup, "startup run folder (startup.txt)", None),
         "isf": (plot_isf, "divider run folder (divider_with.json, divider_without.json)", None),
         "noise": (plot_noise, "model JSON files, one a corner (corner, offset_hz, pn_dbc, groups_curve)", "+"),
+        "quadrature": (plot_quadrature, "quad_osc run folder of the pair (quad_osc.txt)", None),
     }
     for name, (_, about, count) in kinds.items():
         sub = plots.add_parser(name)

@@ -240,3 +240,39 @@ def test_range_in_steps_in_either_order():
 def test_range_in_steps_of_a_falling_range_fails():
     with pytest.raises(measure.MeasureError):
         measure.range_in_steps({0: (2.5e9, 2.4e9), 1: (2.3e9, 2.4e9)})
+
+
+# quadrature lag of one oscillation behind another
+
+@pytest.mark.parametrize("lag", [90.0, 30.0, -90.0, 179.0])
+def test_quadrature_lag_of_two_sines(lag):
+    time, first = sine(2.44e9, stop=20 * NS)
+    _, second = sine(2.44e9, stop=20 * NS, phase=-math.radians(lag))
+    assert measure.quadrature_lag(time, first, second, 1 * NS, 20) == pytest.approx(lag, abs=0.05)
+
+
+def test_quadrature_lag_is_against_the_period_of_the_same_cycles():
+    # the same 0.1 ns delay is 90 degrees at 2.5 GHz and 45 degrees at 1.25 GHz
+    for frequency, expected in ((2.5e9, 90.0), (1.25e9, 45.0)):
+        time, first = sine(frequency, stop=40 * NS)
+        second = np.interp(time - 0.1 * NS, time, first)
+        assert measure.quadrature_lag(time, first, second, 2 * NS, 20) == pytest.approx(expected, abs=0.05)
+
+
+def test_quadrature_lag_averages_rising_and_falling_crossings():
+    # an offset on the second signal moves its rising crossings later and its falling ones earlier
+    time, first = sine(1e9, stop=30 * NS)
+    _, second = sine(1e9, stop=30 * NS, phase=-math.pi / 2, offset=0.1)
+    assert measure.quadrature_lag(time, first, second, 1 * NS, 20) == pytest.approx(90.0, abs=0.05)
+
+
+def test_quadrature_lag_needs_enough_cycles():
+    time, first = sine(1e9, stop=10 * NS)
+    with pytest.raises(measure.MeasureError):
+        measure.quadrature_lag(time, first, first, 1 * NS, 20)
+
+
+def test_quadrature_lag_needs_the_second_signal():
+    time, first = sine(1e9, stop=30 * NS)
+    with pytest.raises(measure.MeasureError):
+        measure.quadrature_lag(time, first, np.full_like(first, 0.3), 1 * NS, 20)

@@ -4,7 +4,8 @@ import re
 import pytest
 
 IP = pathlib.Path(__file__).parent.parent / "ip"
-PROJECT_CELLS = {"vco", "vco_core", "vco_tail", "vco_varactor", "vco_bank", "vco_bank_unit", "vco_buffer", "vco_coil"}
+PROJECT_CELLS = {"vco", "vco_core", "vco_tail", "vco_varactor", "vco_bank", "vco_bank_unit", "vco_buffer", "vco_coil",
+                 "vco_quad", "vco_qcouple"}
 
 
 def instances(text):
@@ -37,7 +38,8 @@ FILES = sorted(IP.glob("*.spice"))
 
 def test_the_blocks_are_there():
     names = {path.stem for path in FILES}
-    assert {"vco", "vco_core", "vco_tail", "vco_varactor", "vco_bank", "vco_buffer", "vco_coil"} <= names
+    assert {"vco", "vco_core", "vco_tail", "vco_varactor", "vco_bank", "vco_buffer", "vco_coil", "vco_quad",
+            "vco_qcouple"} <= names
 
 
 @pytest.mark.parametrize("path", FILES, ids=lambda path: path.name)

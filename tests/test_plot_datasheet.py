@@ -183,3 +183,39 @@ def test_missing_or_garbled_group_curves_fail(tmp_path):
             plot_datasheet.read_groups(groups_record(tmp_path, curve), offsets)
     with pytest.raises(PlotError, match="groups_curve"):
         plot_datasheet.read_groups(CASES / "noise_tt.json", np.array([1e4] * 7))
+
+
+# the quadrature pair's four outputs
+
+def write_quad(path, lag_deg=90.0, stop=80e-9, frequency=2.4e9):
+    time = np.arange(0, stop, 2e-12)
+    phase = 2 * math.pi * frequency * time
+    a, b = 0.6 * np.sin(phase), 0.6 * np.sin(phase - math.radians(lag_deg))
+    columns = {"tpa": 0.5 + a / 2, "tna": 0.5 - a / 2, "tpb": 0.5 + b / 2, "tnb": 0.5 - b / 2,
+               "opa": 0.6 + 0.6 * np.sign(a), "ona": 0.6 - 0.6 * np.sign(a),
+               "opb": 0.6 + 0.6 * np.sign(b), "onb": 0.6 - 0.6 * np.sign(b), "isupply": np.full_like(time, 7e-3)}
+    data = []
+    for name in plot_datasheet.QUAD_NAMES:
+        data += [time, columns[name]]
+    np.savetxt(path, np.column_stack(data))
+
+
+def test_quad_traces_of_a_known_pair(tmp_path):
+    write_quad(tmp_path / "quad_osc.txt", lag_deg=88.0)
+    time, traces, figures = plot_datasheet.read_quad(tmp_path)
+    assert figures["fosc_ghz"] == pytest.approx(2.4, rel=1e-4)
+    assert figures["b_lag_deg"] == pytest.approx(88.0, abs=0.1)
+    # three cycles of 2.4 GHz from a rising crossing of tank A
+    assert time[0] == pytest.approx(0.0, abs=0.003)
+    assert time[-1] == pytest.approx(1.25, abs=0.003)
+    assert traces["tank A"][0] == pytest.approx(0.0, abs=0.02)
+    assert traces["tank A"][1] > traces["tank A"][0]
+    assert set(traces) == {"tank A", "tank B", "opa", "ona", "opb", "onb"}
+
+
+def test_garbled_or_missing_quad_run_fails(tmp_path):
+    with pytest.raises(PlotError):
+        plot_datasheet.read_quad(tmp_path)
+    (tmp_path / "quad_osc.txt").write_text("0 1 2\n")
+    with pytest.raises(PlotError):
+        plot_datasheet.read_quad(tmp_path)

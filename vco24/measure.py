@@ -174,6 +174,30 @@ def t90(mids, amplitudes, enable, final):
     return float(mids[first] - enable)
 
 
+def quadrature_lag(time, first, second, start, cycles, level=0.0):
+    """Mean phase in degrees by which second lags first, from -180 to 180.
+
+    Each of `cycles` whole periods of first, from its first rising crossing after start, is taken
+    against its own period, and the next crossing of second in the same direction gives that
+    cycle's lag. Rising and falling crossings are both used, and the lags are averaged as angles,
+    so that a lag near 180 degrees does not average to zero.
+    """
+    lags = []
+    for edge in ("rise", "fall"):
+        own = crossings(time, first, level, edge)
+        own = own[own >= start]
+        if len(own) < cycles + 1:
+            raise MeasureError(f"{len(own)} {edge} crossings of the first signal after {start:g} s, need {cycles + 1}")
+        other = crossings(time, second, level, edge)
+        for begin, end in zip(own[:cycles], own[1:cycles + 1]):
+            later = other[other >= begin]
+            if len(later) == 0:
+                raise MeasureError(f"no {edge} crossing of the second signal after {begin:g} s")
+            lags.append(2 * math.pi * (later[0] - begin) / (end - begin))
+    mean_vector = np.mean(np.exp(1j * np.array(lags)))
+    return float(math.degrees(np.angle(mean_vector)))
+
+
 def tuning_span(ranges):
     """Lowest and highest frequency and least overlap of adjacent codes.
 

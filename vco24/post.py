@@ -47,6 +47,81 @@ def osc_figures(table, vdd, start=30 * NS, cycles=20):
     return figures, failures
 
 
+def quad_osc_figures(table, vdd, start=60 * NS, cycles=20):
+    """Frequency, power, each core's swing and B's lag behind A, with the quadrature error.
+
+    The lag is read from the zero crossings of both differential tank voltages over 20 cycles
+    from start, against the period of the same cycles. B lags A by 90 degrees in the chosen sense.
+    """
+    time = table["time"]
+    stop = time[-1]
+    tank_a = differential(table, "tpa", "tna")
+    tank_b = differential(table, "tpb", "tnb")
+    figures, failures = {}, []
+    attempt = attempter(figures, failures)
+
+    attempt("fosc_ghz", lambda: measure.frequency(time, tank_a, start, cycles)[0] / 1e9)
+    attempt("swing_a_vpp", lambda: measure.peak_to_peak(time, tank_a, start, stop))
+    attempt("swing_b_vpp", lambda: measure.peak_to_peak(time, tank_b, start, stop))
+    attempt("power_mw", lambda: 1e3 * vdd * measure.mean(time, table["isupply"], start, stop))
+    attempt("out_swing_pct", lambda: 100.0 * min(
+        measure.peak_to_peak(time, table[name], start, stop) for name in ("opa", "ona", "opb", "onb")) / vdd)
+    attempt("b_lag_deg", lambda: measure.quadrature_lag(time, tank_a, tank_b, start, cycles))
+    if "b_lag_deg" in figures:
+        figures["quad_error_deg"] = abs(figures["b_lag_deg"] - 90.0)
+    return figures, failures
+
+
+def quad_tanks(table):
+    return differential(table, "tpa", "tna"), differential(table, "tpb", "tnb")
+
+
+def quad_edge_figures(low_table, high_table, start=40 * NS, cycles=20):
+    """The pair's frequency at the two ends of the band, with B's lag behind A at each."""
+    figures, failures = {}, []
+    attempt = attempter(figures, failures)
+    for suffix, table in (("low", low_table), ("high", high_table)):
+        time = table["time"]
+        tank_a, tank_b = quad_tanks(table)
+        attempt(f"f_{suffix}_ghz", lambda: measure.frequency(time, tank_a, start, cycles)[0] / 1e9)
+        attempt(f"b_lag_{suffix}_deg", lambda: measure.quadrature_lag(time, tank_a, tank_b, start, cycles))
+    return figures, failures
+
+
+def quad_startup_figures(table, enable=5 * NS, span=20 * NS, cycles=20):
+    """Start-up of the pair from tank noise at enable: t90, the least final swing and the sense.
+
+    t90 is the later of the two cores' times to 90 % of their own final swing, and B's lag behind
+    A is read over 20 cycles from 12 ns before the end of the run.
+    """
+    figures, failures = {}, []
+    attempt = attempter(figures, failures)
+    time = table["time"]
+    tanks = quad_tanks(table)
+    starts = [startup_figures({"time": time, "tp": tank, "tn": np.zeros_like(tank)}, enable, span) for tank in tanks]
+    figures["swing_vpp"] = min(start["swing_vpp"] for start in starts)
+    if all("t90_ns" in start for start in starts):
+        figures["t90_ns"] = max(start["t90_ns"] for start in starts)
+    else:
+        failures.append("t90_ns: a core's final swing is below 0.8 Vpp")
+    attempt("b_lag_deg", lambda: measure.quadrature_lag(time, *tanks, time[-1] - 12 * NS, cycles))
+    return figures, failures
+
+
+def quad_kick_figures(table, early=10 * NS, early_cycles=8, cycles=20):
+    """B's lag behind A just after a kick in the wrong sense, and at the end of the run.
+
+    The early lag, over 8 cycles from 10 ns, must still show the wrong sense for the bench to test
+    anything; the late one, over 20 cycles from 12 ns before the end, shows whether it turned.
+    """
+    figures, failures = {}, []
+    attempt = attempter(figures, failures)
+    time = table["time"]
+    tanks = quad_tanks(table)
+    attempt("kick_early_lag_deg", lambda: measure.quadrature_lag(time, *tanks, early, early_cycles))
+    attempt("kick_lag_deg", lambda: measure.quadrature_lag(time, *tanks, time[-1] - 12 * NS, cycles))
+    return figures, failures
+
 def triode_depth(table, start, stop):
     """Least Vdsat - Vds of either NMOS at the tank crossing that its drain is heading into.
 
@@ -193,6 +268,14 @@ def off_figures(table, vdd, disable=20 * NS, window=100 * NS):
     return figures, failures
 
 
+# waveform files and figures of the quadrature benches whose files hold only the four tank nodes
+QUAD_FILES = {
+    "quad_edges": (("quad_low", "quad_high"), quad_edge_figures),
+    "quad_startup": (("quad_noise",), quad_startup_figures),
+    "quad_kick": (("quad_kick",), quad_kick_figures),
+}
+
+
 def emit(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -200,19 +283,30 @@ def emit(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("osc", "startup", "push", "off"))
+    parser.add_argument("bench", choices=("osc", "startup", "push", "off", "quad_osc", "quad_edges", "quad_startup", "quad_kick"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     args = parser.parse_args(argv)
     path = os.path.join(args.dir, f"{args.bench}.txt")
     try:
-        if args.bench in ("osc", "off") and not args.vdd > 0:
+        if args.bench in ("osc", "off", "quad_osc") and not args.vdd > 0:
             raise measure.MeasureError("no supply voltage: set SIGNOFF_VDD or --vdd")
         if args.bench == "osc":
             table = measure.read_table(path, ["tp", "tn", "op", "on", "isupply", "dp", "dn"])
             figures, failures = osc_figures(table, args.vdd)
             for failure in failures:
                 print(f"osc: measurement failed: {failure}")
+        elif args.bench == "quad_osc":
+            table = measure.read_table(path, ["tpa", "tna", "tpb", "tnb", "opa", "ona", "opb", "onb", "isupply"])
+            figures, failures = quad_osc_figures(table, args.vdd)
+            for failure in failures:
+                print(f"quad_osc: measurement failed: {failure}")
+        elif args.bench in QUAD_FILES:
+            files, function = QUAD_FILES[args.bench]
+            tables = [measure.read_table(os.path.join(args.dir, f"{name}.txt"), ["tpa", "tna", "tpb", "tnb"]) for name in files]
+            figures, failures = function(*tables)
+            for failure in failures:
+                print(f"{args.bench}: measurement failed: {failure}")
         elif args.bench == "off":
             table = measure.read_table(path, ["tp", "tn", "op", "on", "isupply"])
             figures, failures = off_figures(table, args.vdd)

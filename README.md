@@ -111,6 +111,63 @@ the sizes, the tail's fast start, the layout, the divider and model benches, the
 table with each finding of the reviews, and Design failures with each failure met on the way,
 its cause and fix.
 
+## Quadrature mode
+
+Two VCO24 cores locked in quadrature make the quadrature mode, for the I and Q mixers of a
+transceiver. Each core keeps its own tail, coil, varactor, bank and buffer, en, vtune and the
+code are shared, and the coupling block `vco_qcouple` adds an NMOS pair of 48 um to each core's
+tank, driven from the other core's tank through an RC lag (about 1 kOhm into the gate, behind a
+0.5 pF MIM) and biased at the common mode of the four tank nodes (vbn). A drives B directly and B
+drives A crossed, and the lag makes B lag A by a quarter period.
+
+```
+  core A (tail, core, coil, varactor, bank, buffer) --tpa,tna--+--> opa, ona
+        ^ crossed: gates of A's pair from tpb, tnb             |
+        |                       vco_qcouple (vbn = tank common mode)
+        | direct: gates of B's pair from tna, tpa              |
+  core B (tail, core, coil, varactor, bank, buffer) --tpb,tnb--+--> opb, onb
+```
+
+| Block | File | Ports | Drawn |
+|---|---|---|---|
+| vco_qcouple | ip/vco_qcouple.spice | tpa tna tpb tnb vbn vss | schematic |
+| vco_quad (top, with estimated loads of the wiring between blocks) | ip/vco_quad.spice | vdd vss irefa irefb en vtune b0 b1 b2 opa ona opb onb | |
+
+irefa and irefb each take a 100 uA reference sunk to ground, off while en is low, as for the
+single VCO. Each tank net carries 50 fF of estimated wiring in the pair, 20 fF more than in the
+single VCO for its run to the coupling block.
+
+### Results of the pair
+
+All figures come from run Q1, `signoff run signoff/vco_quad.toml` on the tree of this README,
+run alone on 8 cores (2026-12-26), with the five leaves of each core extracted and the coupling
+block and the wiring between blocks estimated. The rows are the project's own, at the
+specification's four corners and ss_cold_bcs. Four rows are missed and stand in
+`signoff/pending`, and the pair's phase-noise row is not built.
+
+| Figure | Limit | Worst | At |
+|---|---|---|---|
+| Quadrature error, B's lag behind A less 90 degrees | at most 1 degree | 0.19 degrees | ss_cold_bcs |
+| Quadrature error, 8 mismatch samples | at most 2 degrees | 2.16 degrees, missed (sample 4) | tt |
+| Sense from a kick on core A (B lags A) | 45 to 135 degrees | 90.14 degrees | tt |
+| Sense from tank noise at enable | 45 to 135 degrees | 89.95 degrees | ss_hot |
+| Sense from tank noise, 8 mismatch samples | 45 to 135 degrees | 89.0 to 92.0 degrees | tt |
+| Start-up t90 from tank noise, both cores | at most 50 ns | 56.5 ns, missed | ss_hot |
+| Wrong-sense kick leaves B leading A (bench check) | at most -45 degrees | -89.6 degrees | ff_cold |
+| Wrong-sense kick turned round after 200 ns | 45 to 135 degrees | -89.7 degrees, missed | ss_cold_bcs |
+| Each core's differential swing | at least 0.8 Vpp | 1.09 Vpp | ss_hot |
+| Power of the pair with both buffers and references | at most 17 mW | 8.57 mW | tt |
+| Lowest frequency, code 7, vtune 0.2 V | at most 2.40 GHz | 2.371 GHz | ss_cold_bcs |
+| Highest frequency, code 0, vtune vdd - 0.2 V | at least 2.48 GHz | 2.489 GHz | ss_hot |
+| Phase noise at 1 MHz from the model | at most -112 dBc/Hz | not built | ff_cold |
+
+At tt the pair runs at 2.4006 GHz at code 4 and vtune 0.6 V, about 4 MHz below the single VCO, with
+1.45 Vpp on each tank. The coupling of the wrong sense (tests/faults/quad_wrong_sense.patch)
+was caught on quad_sense. The pair is bimodal: a start from tank noise or from a kick on one
+core finds the chosen sense at every corner and sample, but a pair forced into the wrong sense
+stays there at ss_cold_bcs, and turns round only after up to about 155 ns elsewhere. The design
+note's "Quadrature mode" explains the choice of the coupling and its phase, and what stays open.
+
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`). Only its last
@@ -127,9 +184,12 @@ project measures them again.
 | signoff/vco_bank.toml | analog | the same for the bank, with the top of the band at ss_hot |
 | signoff/vco_tail.toml | analog | the same for the tail, with the start-up at ss_hot |
 | signoff/vco_buffer.toml | analog | the same for the buffer, with its output swing at ff_cold |
+| signoff/vco_quad.toml | models | the quadrature pair's own rows at the specification's four corners and ss_cold_bcs, with the five leaves of each core extracted and the coupling block schematic, and the coupling-sense fault |
 
-Each includes its copy of the locked limits (`signoff/*.limits.toml`). The benches are plain ngspice decks in `benches/`
-(osc, push, off) and command benches in `vco24/`: startup (start-up from tank noise, the tail's
+Each configuration of the single VCO includes its copy of the locked limits
+(`signoff/*.limits.toml`), and the quadrature one holds rows of the project's own. The benches
+are plain ngspice decks in `benches/` (osc, push, off, and quad_osc, quad_startup, quad_kick and
+quad_edges for the pair) and command benches in `vco24/`: startup (start-up from tank noise, the tail's
 fast start with its settled tail current, and a second enable), tune, core_ac (alpha, drain-pair
 admittance and NMOS regions of the schematic core), divider (the noise part of the model, with
 and without Cg, on the schematic core) and model (the model's frequency and phase noise on the
@@ -141,7 +201,7 @@ extracted netlists that the configurations name come from `make layout extract`:
 extraction of the core, the bank, the tail and the buffer through `signoff extract`
 (`design/extract.toml`) with their parallel fingers merged by `layout/merge_fingers.py`, and the varactor's own netlist from
 `layout/vco_varactor_extract.py`, since Magic can't extract the svaricap. `make test` runs the
-six configurations side by side, each in its own folder under build/signoff.
+seven configurations side by side, each in its own folder under build/signoff.
 
 ## Use
 
@@ -157,7 +217,7 @@ matplotlib (`doc/requirements.txt`), which CI does not install.
 | `make test` | pytest, layout, extract, then `signoff run` on every configuration whole, then prints `signoff/pending` |
 | `make plots` | the PNG views of the drawn cells in `doc/` |
 | `make crossings` | the crossing corners of `design/crossings.toml`, run once outside CI |
-| `make mismatch` | 30 fixed-seed samples of osc, startup, push and core_ac at tt and 10 of tune at ss_hot (`design/mismatch.toml`), outside CI |
+| `make mismatch` | 30 fixed-seed samples of osc, startup, push and core_ac at tt and 10 of tune at ss_hot (`design/mismatch.toml`), and 30 of the pair's quad_osc at tt (`design/quad_mismatch.toml`), outside CI |
 | `make divider-checks` | the divider bench with kicks of half size and of the other sign, and with 32 phases on a 1 ps step, against the base run, outside CI |
 | `make curves` | the tune bench with seven vtune levels (`TUNE_LEVELS=7`) at tt, ss_hot and ff_cold into build/curves/CORNER, each with its tune_curve.csv, outside CI |
 | `make noise-curves` | the model bench (its phase noise from 10 kHz to 10 MHz with the group terms) at tt and ff_cold into build/noise/CORNER, outside CI |
@@ -183,6 +243,15 @@ own folder. The table splits R5 by bench. Its minutes are the wall time of each 
 the ngspice processes that the run keeps busy (two for tune, divider and model), so they
 overstate the CPU where the runs shared the cores, which in R5 was most of the time, and add up
 to more than the measured 335 minutes.
+
+Run Q1, `signoff run signoff/vco_quad.toml -j 8` alone, took 23 min 30 s and 137 CPU minutes,
+so the quadrature configuration needs about three times the 40 CPU minutes that its plan gave
+it. In `make signoff` it runs beside the other six with half of the cores, and no whole
+`make signoff` with it has been timed yet, so the CI time with the pair is not known from a run
+of its own (`signoff/pending`, ci_run_time). Every configuration sets `patience = 3`, which
+triples each bench's time-out, because with seven configurations side by side a bench can take
+several times its time alone; in a run that shared the cores with scratch runs the tune bench
+missed its 30 minutes.
 
 | Configuration | Bench | Corners | Samples | Faults | Minutes |
 |---|---|---|---|---|---|
