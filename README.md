@@ -246,9 +246,12 @@ to more than the measured 335 minutes.
 
 Run Q1, `signoff run signoff/vco_quad.toml -j 8` alone, took 23 min 30 s and 137 CPU minutes,
 so the quadrature configuration needs about three times the 40 CPU minutes that its plan gave
-it. In `make signoff` it runs beside the other six with half of the cores, and no whole
-`make signoff` with it has been timed yet, so the CI time with the pair is not known from a run
-of its own (`signoff/pending`, ci_run_time). Every configuration sets `patience = 3`, which
+it. In `make signoff` it runs beside the other six with half of the cores. `.ci/run` on a clean
+clone of the commit that added the pair, with an empty HOME and nothing else running, took
+1 h 30 min and 648 CPU minutes on 8 cores, and ended in SIGNOFF OPEN for the two models
+configurations and SIGNOFF PASS for the five analog ones. The quadrature configuration, held to
+half of the cores, was the last but one to end, so CI is three times the 30 minutes aimed at
+(`signoff/pending`, ci_run_time). Every configuration sets `patience = 3`, which
 triples each bench's time-out, because with seven configurations side by side a bench can take
 several times its time alone; in a run that shared the cores with scratch runs the tune bench
 missed its 30 minutes.
