@@ -10,7 +10,7 @@
 .include ../ip/vco_bank.spice
 .include ../ip/vco_buffer.spice
 
-* supply and controls, a reference sink for each tail, off until en rises at 5 ns as en is
+* supply and controls, a reference sink for each tail, off until en rises at 5 ns
 vdd vdd 0 {vdd}
 irefa irefa 0 pwl(0 0 5n 0 5.1n 100u)
 rrefa irefa 0 100k

@@ -3,7 +3,7 @@
 
 * core A, crossed: drain on tpa, gate from tpb
 * 48u, 3/4 of the core's NMOS at the same gate bias. A pair kicked into the wrong sense stayed
-* there with 24u at every lag tried, and 48u also halves the phase error of two mismatched tanks.
+* there with 24u at every lag tried, and 48u leaves less phase error between mismatched tanks.
 xmca tpa gpa vss vss sg13_lv_nmos w=48u l=0.13u ng=12 as=8.77p ad=8.18p ps=62.1u pd=58.1u
 xmcb tna gna vss vss sg13_lv_nmos w=48u l=0.13u ng=12 as=8.77p ad=8.18p ps=62.1u pd=58.1u
 
@@ -31,8 +31,8 @@ xrbc gpb vbn vss rppd w=0.5u l=38u b=0
 xrbd gnb vbn vss rppd w=0.5u l=38u b=0
 
 * vbn, the common mode of the four tank nodes
-* That is the cores' own NMOS gate bias, so the coupling pairs conduct from enable on. 4 x 20 kOhm
-* into 0.6 pF follows the tanks within about 3 ns.
+* That is the cores' own NMOS gate bias. 4 x 20 kOhm into 0.6 pF follows the tanks within about
+* 3 ns, and the gates then settle to it through 20 kOhm in about 11 ns.
 xrva tpa vbn vss rppd w=0.5u l=38u b=0
 xrvb tna vbn vss rppd w=0.5u l=38u b=0
 xrvc tpb vbn vss rppd w=0.5u l=38u b=0

@@ -1,12 +1,10 @@
 import math
-import os
 
 import pytest
 
 from vco24 import divider, measure, noise, phasenoise
 from vco24.measure import MeasureError
 
-CASES = os.path.join(os.path.dirname(__file__), "cases", "noise_raw")
 GROUPS = {"xmn1": "core", "xmp1": "core", "coil": "tank", "tail": "bias", "bias": "bias"}
 
 
@@ -90,25 +88,74 @@ def test_flicker_split_without_a_total_or_above_it_fails():
         noise.flicker_split({"onoise_spectrum": 1.0, "onoise_n.xm1.nsg13_lv_pmos_flicker": 3.0})
 
 
-def test_read_noise_raw_keeps_names_with_spaces():
-    vectors = measure.read_noise_raw(os.path.join(CASES, "bias.raw"))
+# Noise raw files in ngspice's ASCII form, two points of known densities, written for each test
+
+RAW_HEADER = """Title: * VCO24 frozen noise
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 6
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency
+"""
+RAW_NAMES = """\t1\tinoise_spectrum\tvoltage-density
+\t2\tonoise_n.xm1.nsg13_lv_pmos_flicker\tvoltage-density
+\t3\tonoise_n.xm1.nsg13_lv_pmos_idid\tvoltage-density
+\t4\tonoise_n.xr.nr1_body 1/f noise\tvoltage-density
+\t5\tonoise_spectrum\tvoltage-density
+Values:
+"""
+RAW_VALUES = """ 0\t1.000000000000000e+06
+\t1.0e+00
+\t3.0e+00
+\t{third}
+\t0.0e+00
+\t5.0e+00
+
+ 1\t1.001000000000000e+06
+\t1.0e+00
+\t0.0e+00
+\t6.0e+00
+\t8.0e+00
+\t1.0e+01
+"""
+RAW_CASES = {
+    "bias.raw": RAW_HEADER + RAW_NAMES + RAW_VALUES.format(third="4.0e+00"),
+    "cut.raw": RAW_HEADER,
+    "garbled.raw": RAW_HEADER + RAW_NAMES + RAW_VALUES.format(third="four"),
+}
+
+
+@pytest.fixture
+def raw(tmp_path):
+    """Path of a named noise raw case in a fresh folder; an unknown name gives a missing file."""
+    def write(name):
+        path = tmp_path / name
+        if name in RAW_CASES:
+            path.write_text(RAW_CASES[name])
+        return str(path)
+    return write
+
+
+def test_read_noise_raw_keeps_names_with_spaces(raw):
+    vectors = measure.read_noise_raw(raw("bias.raw"))
     assert list(vectors["frequency"]) == [1e6, 1.001e6]
     assert list(vectors["onoise_n.xr.nr1_body 1/f noise"]) == [0.0, 8.0]
     assert list(vectors["onoise_spectrum"]) == [5.0, 10.0]
 
 
 @pytest.mark.parametrize("name", ["cut.raw", "garbled.raw", "missing.raw"])
-def test_a_cut_garbled_or_missing_raw_file_fails(name):
+def test_a_cut_garbled_or_missing_raw_file_fails(raw, name):
     with pytest.raises(MeasureError):
-        measure.read_noise_raw(os.path.join(CASES, name))
+        measure.read_noise_raw(raw(name))
 
 
-def test_bias_terms_at_each_offset():
-    terms = phasenoise.bias_terms(os.path.join(CASES, "bias.raw"), [1e6, 1.001e6])
+def test_bias_terms_at_each_offset(raw):
+    terms = phasenoise.bias_terms(raw("bias.raw"), [1e6, 1.001e6])
     assert terms[0] == pytest.approx((16.0, 9.0))
     assert terms[1] == pytest.approx((36.0, 64.0))
     with pytest.raises(MeasureError):
-        phasenoise.bias_terms(os.path.join(CASES, "bias.raw"), [2e6])
+        phasenoise.bias_terms(raw("bias.raw"), [2e6])
 
 
 def test_membership_puts_every_core_device_in_the_core_group():

@@ -128,3 +128,9 @@ def test_quad_main_prints_the_figures_of_a_known_file(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["b_lag_deg"]) == pytest.approx(80.0, abs=0.1)
     assert float(printed["quad_error_deg"]) == pytest.approx(10.0, abs=0.1)
+
+
+@pytest.mark.parametrize("swing_a, swing_b", [(1.2, 1.0), (1.0, 1.2)])
+def test_quad_startup_swing_is_the_smaller_core_in_either_order(swing_a, swing_b):
+    figures, _ = post.quad_startup_figures(pair_table(stop=100 * NS, swing_a=swing_a, swing_b=swing_b))
+    assert figures["swing_vpp"] == pytest.approx(1.0, rel=1e-3)

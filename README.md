@@ -161,7 +161,7 @@ specification's four corners and ss_cold_bcs. Four rows are missed and stand in
 | Highest frequency, code 0, vtune vdd - 0.2 V | at least 2.48 GHz | 2.489 GHz | ss_hot |
 | Phase noise at 1 MHz from the model | at most -112 dBc/Hz | not built | ff_cold |
 
-At tt the pair runs at 2.4006 GHz at code 4 and vtune 0.6 V, about 4 MHz below the single VCO, with
+At tt the pair runs at 2.4006 GHz at code 4 and vtune 0.6 V, about 4 MHz below the single VCO (R5), with
 1.45 Vpp on each tank. The coupling of the wrong sense (tests/faults/quad_wrong_sense.patch)
 was caught on quad_sense. The pair is bimodal: a start from tank noise or from a kick on one
 core finds the chosen sense at every corner and sample, but a pair forced into the wrong sense
