@@ -10,7 +10,7 @@ MERGED := vco_core vco_bank vco_tail vco_buffer
 # their own.
 KLAYOUT := mkdir -p $(CURDIR)/build/tmp && TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: sim test pytest layout extract plots signoff pending crossings mismatch divider-checks curves noise-curves datasheet-runs datasheet-plots
+.PHONY: sim test pytest layout extract plots signoff pending crossings mismatch quad-sweep divider-checks quad-model-check curves noise-curves datasheet-runs datasheet-plots
 
 # osc bench at tt: frequency, swing, power and output swing, on the drawn and extracted leaves
 sim: layout extract
@@ -81,6 +81,17 @@ mismatch:
 	signoff sim design/quad_mismatch.toml quad_osc --corner tt --out build/mismatch/quad_osc || status=1; \
 	exit $$status
 
+# The quadrature pair's full eight-code sweep outside CI: three vtune levels of every code at the
+# two corners of the band's edges, each corner's quad_tune_curve.csv under build/quad-sweep/CORNER.
+# Both corners run even when the first misses a row, and the target fails at the end.
+QUAD_SWEEP_CORNERS := ss_hot ss_cold_bcs
+quad-sweep:
+	@status=0; \
+	for corner in $(QUAD_SWEEP_CORNERS); do \
+	  TUNE_LEVELS=3 signoff sim design/quad_sweep.toml quad_tune --corner $$corner --out build/quad-sweep/$$corner || status=1; \
+	done; \
+	exit $$status
+
 # The divider bench's kicks against half their size and the other sign, and 16 phases on a
 # 2 ps step against 32 phases on 1 ps, at tt
 # A run that misses a row (divider_core_benefit is pending) still writes its record, so every
@@ -95,6 +106,17 @@ divider-checks:
 	DIVIDER_PHASES=32 DIVIDER_STEP_PS=1 signoff sim $(CONFIG) divider --corner tt --out $(CHECKS)/fine || status=1; \
 	$(PYTHON) -m vco24.divider_check $(CHECKS)/base/spec/divider/tt \
 	  $(foreach run,half negative negative_half fine,$(CHECKS)/$(run)/spec/divider/tt) || status=1; \
+	exit $$status
+
+# The pair's model with core B kicked in place of core A, at ff_cold, outside CI, and the two
+# records compared node by node
+QUAD_MODEL := build/quad-model
+quad-model-check:
+	@status=0; \
+	signoff sim $(QUAD) quad_model --corner ff_cold --out $(QUAD_MODEL)/a > $(QUAD_MODEL)-a.log 2>&1 & a=$$!; \
+	QUAD_KICK_SIDE=b signoff sim $(QUAD) quad_model --corner ff_cold --out $(QUAD_MODEL)/b > $(QUAD_MODEL)-b.log 2>&1 & b=$$!; \
+	wait $$a || status=1; wait $$b || status=1; cat $(QUAD_MODEL)-a.log $(QUAD_MODEL)-b.log; \
+	$(PYTHON) -m vco24.quad_model --compare $(foreach side,a b,$(QUAD_MODEL)/$(side)/spec/quad_model/ff_cold/quad_model.json) || status=1; \
 	exit $$status
 
 # Tuning curves outside CI: seven vtune levels of every code at the band's middle and both ends

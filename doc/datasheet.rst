@@ -343,7 +343,7 @@ Quadrature mode
 Two VCO24 cores coupled by vco_qcouple make a quadrature source (ip/vco_quad.spice), with B's
 outputs lagging A's by a quarter period. The pins are those of the single VCO with a reference
 input and two outputs for each core (irefa, irefb, opa, ona, opb, onb). The figures below come
-from run Q1, ``signoff run signoff/vco_quad.toml`` on the tree of this datasheet, with the five
+from run Q2, ``signoff run signoff/vco_quad.toml`` on the tree of this datasheet, with the five
 leaves of each core extracted and the coupling block and the wiring between blocks estimated
 (schematic).
 
@@ -359,58 +359,62 @@ leaves of each core extracted and the coupling block and the wiring between bloc
      - ss_cold_bcs
    * - Quadrature error (deg)
      - at most 1
+     - 0.10
+     - 0.11
      - 0.14
-     - 0.18
      - 0.14
-     - 0.15
-     - 0.19
+     - 0.17
    * - Frequency at code 4, vtune 0.6 V (GHz)
      -
-     - 2.4006
-     - 2.3209
-     - 2.3214
-     - 2.4844
-     - 2.4910
+     - 2.3950
+     - 2.3140
+     - 2.3171
+     - 2.4774
+     - 2.4856
    * - Swing of the worse core (Vpp)
      - at least 0.8
-     - 1.447
-     - 1.093
-     - 1.796
-     - 1.662
-     - 1.816
+     - 1.475
+     - 1.111
+     - 1.822
+     - 1.691
+     - 1.843
    * - Power (mW)
      - at most 17 at tt
-     - 8.57
+     - 8.56
      - 6.91
-     - 7.01
-     - 10.11
-     - 7.04
+     - 6.99
+     - 10.09
+     - 7.02
    * - Start-up t90 from tank noise (ns)
      - at most 50
-     - 23.9
-     - 56.5, missed
-     - 33.2
+     - 24.4
+     - 60.1, missed
+     - 33.6
      - 12.3
      - 24.1
    * - B's lag behind A after a wrong-sense kick (deg)
      - 45 to 135
-     - 89.99
+     - 90.01
      - 90.00
-     - 90.86
-     - 90.02
-     - -89.67, missed
+     - 89.88
+     - 90.14
+     - 89.81
 
-The band edges of the pair are 2.371 GHz (code 7, vtune 0.2 V, ss_cold_bcs) and 2.489 GHz
-(code 0, vtune vdd - 0.2 V, ss_hot). Over 8 mismatch samples at tt the quadrature error is 0.03
-to 2.16 degrees, one sample above the 2 degree row. Kicked into the wrong sense, the pair turns
-round at four corners but stays in the wrong sense at ss_cold_bcs, and its start-up at ss_hot
-takes 56.5 ns, so three of its rows are missed (README, signoff/pending).
+The band edges of the pair are 2.3669 GHz (code 7, vtune 0.2 V, ss_cold_bcs) and 2.4827 GHz
+(code 0, vtune vdd - 0.2 V, ss_hot). Over 8 mismatch samples at tt the quadrature error is 0.19
+to 1.88 degrees, and over the 30 samples of ``make mismatch`` 0.01 to 2.53 degrees, two of them
+above 2 degrees. Kicked into the wrong sense, the pair turns round at every corner, within about
+91 ns. Its start-up at ss_hot takes 60.1 ns, so that row is missed (README, signoff/pending).
 
-The pair's phase noise is not given yet, because the model on the pair (both cores and the
-coupling block's own sources) is not built (signoff/pending).
+The pair's phase noise at 1 MHz at ff_cold, the single VCO's worst corner, is -120.07 dBc/Hz
+from the model on the pair (run QM4 of the quad_model bench, the leaves of both cores extracted
+and the coupling block schematic), against -115.3 dBc/Hz for the single VCO there (R5) and a
+limit of -112 dBc/Hz. The coupling block's resistors set it (-121.6 dBc/Hz as a group), ahead of
+both cores' own devices (-127.4 dBc/Hz), the tails and their bias (-130.9 dBc/Hz) and the coils
+(-135.0 dBc/Hz). The design note's "Phase noise of the pair" has the method and its checks.
 
 Three cycles of the pair at tt, code 4 and vtune 0.6 V, from 60 ns after a kick on core A alone
-(quad_osc bench of Q1, transistors with the leaves extracted).
+(quad_osc bench of Q2, transistors with the leaves extracted).
 
 .. image:: datasheet_quadrature.png
 

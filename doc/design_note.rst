@@ -4,8 +4,10 @@ VCO24 design note
 This note explains VCO24 as built, at the typical corner first and then over corners. Figures
 name their run. R5 is the README's run, ``make signoff`` on the tree of the README, which runs
 ``signoff run`` on every configuration, with all five leaves drawn and extracted, before the
-quadrature mode was added. Q1 is ``signoff run signoff/vco_quad.toml`` on the tree of this note,
-the quadrature pair's run, and the single VCO's circuits are those of R5. R4 is
+quadrature mode was added. Q2 is ``signoff run signoff/vco_quad.toml`` on the tree of this note,
+the quadrature pair's run, Q1 the same on the coupling block before its lag went from 1.0 to
+1.5 kOhm, and QM4 the pair's model alone (``signoff sim signoff/vco_quad.toml quad_model --corner
+ff_cold``) on the tree of this note. The single VCO's circuits are those of R5. R4 is
 ``.ci/run`` on a clean clone with the same circuits before the tail and the buffer were drawn,
 so with the core, the varactor and the bank extracted and the tail and buffer schematic. R3 is
 the same on the circuits before the tail's filter and fast start, and R2 before the tail
@@ -843,7 +845,7 @@ and buffer, sharing en, vtune and the code (``ip/vco_quad.spice``). The coupling
 ``ip/vco_qcouple.spice`` puts an NMOS pair of 48 um on each core's tank nodes, in parallel with
 that core's own NMOS pair and fed from the same PMOS tail through the coil. The gates of B's pair
 are driven from A's tank directly (tpb from tna, tnb from tpa), and those of A's pair from B's
-tank crossed (tpa from tpb, tna from tnb), each through a series rppd of about 1 kOhm and a
+tank crossed (tpa from tpb, tna from tnb), each through a series rppd of about 1.5 kOhm and a
 0.5 pF MIM, and biased at vbn through 20 kOhm. vbn is the common mode of the four tank nodes,
 taken through four 20 kOhm rppd into a 0.6 pF MIM. In this core the NMOS gates sit on the tank,
 so the tank common mode is the cores' own NMOS gate bias, and the coupling pairs run at the
@@ -883,8 +885,8 @@ angular frequency, while the other sense needs g = G + Gc |H| sin phi. So a lag 
 pair upwards, and a lead would favour the other sense and pull it down. We chose a lag because
 the pair's tight edge is the top of the band at ss_hot, where the coupling block's drain and
 network capacitance and the extra wiring pull the band down, and the lag's upward pull gives
-some of it back. The top at ss_hot was 2.508 GHz with the 0.3 kOhm network and 2.489 GHz with
-the taken 1 kOhm, against 2.496 GHz for the single VCO (R5).
+some of it back. The top at ss_hot was 2.508 GHz with the 0.3 kOhm network, 2.489 GHz with
+1 kOhm and 2.4827 GHz with the taken 1.5 kOhm, against 2.496 GHz for the single VCO (R5).
 
 The phase network is an RC lag: a series rppd into the coupling gate's own capacitance, with a
 MIM to block the tank's DC so that the gate can be biased at vbn. The lag costs coupling
@@ -903,9 +905,11 @@ not checked by a run of its own. A wider pair and a larger lag both make the tur
 the wider pair also lowers the phase error that a mismatch between the two tanks leaves. The
 table holds the candidates, each run with ``signoff sim signoff/vco_quad.toml BENCH --corner
 CORNER`` in a scratch copy of the tree with only the coupling block changed (tt unless named,
-all five leaves of both cores extracted). Their errors were read over 20 cycles from 40 ns, and
-their kicks ran 100 to 250 ns on a 5 ps step, before the benches took their final lengths; run
-Q1 below has the taken block's figures on the final benches.
+all five leaves of both cores extracted). The first six rows' errors were read over 20 cycles
+from 40 ns, and their kicks ran 100 to 250 ns on a 5 ps step, before the benches took their
+final lengths. The last three rows ran on the final benches, the 1.0 kOhm block as run Q1 and
+the other two after it, when Q1 had left the wrong sense held at ss_cold_bcs. Run Q2 below has
+the taken block's figures at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -940,29 +944,48 @@ Q1 below has the taken block's figures on the final benches.
      - 2.25 deg, sample 4
      - turned after about 100 ns
      - not run
-   * - 48 um, 1.0 kOhm (taken)
+   * - 48 um, 1.0 kOhm
      - 0.05 deg
      - 1.91 deg, sample 4
      - turned after about 75 ns; 45 ns at ss_hot, 105 ns at ff_cold, still turning at 130 ns
        at ss_cold
      - 2.489 GHz
+   * - 48 um, 1.0 kOhm on the final benches (run Q1)
+     - 0.14 deg
+     - 2.16 deg, sample 4
+     - turned at four corners (after about 155 ns at ss_cold), held for 200 ns at ss_cold_bcs
+     - 2.489 GHz
+   * - 48 um, 1.0 kOhm, gate bias 5 kOhm
+     - not run
+     - not run
+     - turned after about 150 ns at ss_cold_bcs; t90 59.5 ns at ss_hot, so stopped
+     - 2.4889 GHz
+   * - 48 um, 1.5 kOhm (taken, run Q2)
+     - 0.10 deg
+     - 1.88 deg, sample 4
+     - turned at all five corners, the last after about 91 ns at ss_cold_bcs
+     - 2.4827 GHz
 
 The taken pair is 3/4 of the core's NMOS width at equal gate bias. That ratio is not the
 coupling ratio m of the analysis, which the network's attenuation and the devices' large-signal
 operation reduce, and m was not measured. A weaker pair left the phase error of a mismatched
 pair above 2 degrees (24 um at ss_hot and ff_cold, 48 um with less lag at tt) and the wrong
-sense stable. The price is the coupling pairs' own noise on the tanks,
-which the pair's model would show and which is not built yet (signoff/pending), and power that
-stays in each core's tail, since the coupling pair shares the tail current with the core's NMOS.
+sense stable. The larger lag of the taken 1.5 kOhm holds the phase against the tanks' mismatch
+better than 1.0 kOhm did, although its sense-selecting term |H| sin phi is weaker by our hand
+estimate (about 0.26 against 0.34), so in this core the lag angle itself seems to hold the
+phase. No run checked that apart. The price of the coupling is its noise ("Phase noise of the
+pair" below), a slower start at ss_hot, and band at the top at ss_hot. The power stays in each
+core's tail, since the coupling pair shares the tail current with the core's NMOS.
 
 Figures of the pair
 ~~~~~~~~~~~~~~~~~~~
-Run Q1 (``signoff run signoff/vco_quad.toml`` on the tree of this note) gives these figures at
-the five corners, with the five leaves of each core extracted and the coupling block schematic.
-The quadrature error is B's lag behind A less 90 degrees, read from the zero crossings of both
-differential tank voltages over 20 cycles from 60 ns of the quad_osc run, against the period of
-the same cycles. The kicked start runs 200 ns on a 10 ps step, and its lag is read over the
-last 12 ns.
+Run Q2 (``signoff run signoff/vco_quad.toml -j 6`` on the tree of this note, 2026-12-26) gives
+these figures at the five corners, with the five leaves of each core extracted and the coupling
+block schematic. The quadrature error is B's lag behind A less 90 degrees, read from the zero
+crossings of both differential tank voltages over 20 cycles from 60 ns of the quad_osc run,
+against the period of the same cycles. The kicked start runs 200 ns on a 10 ps step, and its lag
+is read over the last 12 ns. Its turn is the end of the last period in which B leads A, read
+from the saved waveforms with ``measure.cycle_lags``.
 
 .. list-table::
    :header-rows: 1
@@ -974,65 +997,181 @@ last 12 ns.
      - Power (mW)
      - t90 from noise (ns)
      - Lag from noise (deg)
-     - Lag after the wrong-sense kick (deg)
+     - Lag after the wrong-sense kick (deg), turn (ns)
    * - tt
-     - 2.4006
-     - 0.14
-     - 1.447, 1.449
-     - 8.57
-     - 23.9
+     - 2.3950
+     - 0.10
+     - 1.475, 1.477
+     - 8.56
+     - 24.4
      - 89.99
-     - 89.99
+     - 90.01, 57
    * - ss_hot
-     - 2.3209
-     - 0.18
-     - 1.093, 1.094
+     - 2.3140
+     - 0.11
+     - 1.111, 1.114
      - 6.91
-     - 56.5
-     - 89.95
-     - 90.00
+     - 60.1
+     - 89.96
+     - 90.00, 44
    * - ss_cold
-     - 2.3214
+     - 2.3171
      - 0.14
-     - 1.796, 1.800
-     - 7.01
-     - 33.2
+     - 1.822, 1.825
+     - 6.99
+     - 33.6
      - 89.99
-     - 90.86
+     - 89.88, 89
    * - ff_cold
-     - 2.4844
-     - 0.15
-     - 1.662, 1.664
-     - 10.11
+     - 2.4774
+     - 0.14
+     - 1.691, 1.694
+     - 10.09
      - 12.3
      - 89.99
-     - 90.02
+     - 90.14, 74
    * - ss_cold_bcs
-     - 2.4910
-     - 0.19
-     - 1.816, 1.819
-     - 7.04
+     - 2.4856
+     - 0.17
+     - 1.843, 1.847
+     - 7.02
      - 24.1
      - 89.99
-     - -89.67
+     - 89.81, 91
 
-The band edges of the pair are 2.371 GHz at code 7 and vtune 0.2 V at ss_cold_bcs and 2.489 GHz
-at code 0 and vdd - 0.2 V at ss_hot, with B lagging A by 89.8 degrees at both. Over 8 mismatch
-samples at tt the quadrature error is 0.03 to 2.16 degrees, so one sample misses the 2 degree
-row, and the lag from tank noise is 89.0 to 92.0 degrees. Three rows are missed: the mismatch
-sample, the start-up at ss_hot (56.5 ns against 50 ns, where the single VCO takes 47.7 ns in
-R5), and the wrong-sense start at ss_cold_bcs, which stays in the wrong sense for the whole run,
-so at that crossing the pair is bimodal. The wrong-sense start turns round after about 155 ns at
-ss_cold. The pair's phase noise needs the model on the pair, which is not built. All of these
-stand in signoff/pending.
+The band edges of the pair are 2.3669 GHz at code 7 and vtune 0.2 V at ss_cold_bcs and
+2.4827 GHz at code 0 and vdd - 0.2 V at ss_hot, with B lagging A by 89.6 and 89.7 degrees. Over
+8 mismatch samples at tt the quadrature error is 0.19 to 1.88 degrees (sample 4), and the lag
+from tank noise is 89.3 to 91.8 degrees. One row is missed: the start-up at ss_hot (60.1 ns
+against 50 ns, where the single VCO takes 47.7 ns in R5), which stands in signoff/pending.
 
 ``make mismatch`` adds 30 fixed-seed samples of the pair's quad_osc bench at tt
-(design/quad_mismatch.toml, 2026-12-26, on the circuits of Q1). The quadrature error spans 0.02
-to 2.77 degrees, five samples lie above 2 degrees (the worst is sample 14), and B's lag has a
-mean of 90.26 degrees and a standard deviation of 1.20 degrees. The frequency spans 2.3998 to
-2.4015 GHz, each core's swing 1.419 to 1.470 Vpp, and the power 8.47 to 8.65 mW. So at about
-1.2 degrees of sigma the pair misses the 2 degree row in about one sample in six. Meeting it
-would take a stronger coupling or better-matched tanks, and no pair wider than 48 um was tried.
+(design/quad_mismatch.toml, ``signoff sim design/quad_mismatch.toml quad_osc --corner tt -j 6``,
+2026-12-26, on the circuits of Q2). The quadrature error spans 0.01 to 2.53 degrees, two samples
+lie above 2 degrees (2.18 degrees in sample 13 and 2.53 degrees in sample 14), and B's lag spans
+87.8 to 92.5 degrees with a standard deviation of 1.11 degrees. The frequency spans 2.3944 to
+2.3960 GHz, each core's swing 1.449 to 1.499 Vpp, and the power 8.46 to 8.64 mW. On the circuits
+of Q1 the same 30 samples had five above 2 degrees (worst 2.77 degrees) at a sigma of 1.20
+degrees. So at about 1.1 degrees of sigma the pair still leaves the 2 degree limit in about one
+sample in fifteen, while the 8 samples of the configuration's row pass.
+
+The full eight-code sweep of the pair (``make quad-sweep``, design/quad_sweep.toml, three vtune
+levels of every code) is recorded outside CI at the two edge corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ss_cold_bcs
+   * - Lowest frequency, code 7, vtune 0.2 V (GHz)
+     - 2.2004
+     - 2.3669, limit at most 2.40
+   * - Highest frequency, code 0, vtune vdd - 0.2 V (GHz)
+     - 2.4819, limit at least 2.48
+     - 2.6486
+   * - Least overlap of adjacent codes (MHz)
+     - 15.8
+     - 32.5
+   * - Steps against the tuning sense
+     - 0
+     - 0
+   * - Worst quadrature error over the sweep (deg)
+     - 0.28
+     - 0.43
+   * - Largest frequency difference of B from A (MHz)
+     - 0.12
+     - 0.16
+
+Both corners ran on the circuits of Q2 (``signoff sim design/quad_sweep.toml quad_tune --corner
+CORNER`` with ``TUNE_LEVELS=3``, as ``make quad-sweep`` runs it, 2026-12-26). The frequency is
+read over the last 10 ns of each vtune plateau, so the top at ss_hot lies 0.8 MHz below the
+2.4827 GHz of quad_edges, whose single plateau settles longer. The top of the band at ss_hot is
+the pair's thinnest margin, 1.9 MHz in the sweep. A first sweep on the circuits of Q1 gave
+2.4878 GHz there and 2.3712 GHz at the bottom at ss_cold_bcs.
+
+Phase noise of the pair
+~~~~~~~~~~~~~~~~~~~~~~~
+The pair's model (``python3 -m vco24.quad_model``, the quad_model bench) is the single VCO's
+model on the pair. It kicks the nodes of core A (dp, gp, tp, ts) and of the coupling block (xq.gpa
+and xq.sa) against a reference run, and reads the phase on core A. Core B's sensitivities are
+A's a quarter period later: exchanging the cores (A to B, B to inverted A) maps the pair onto
+itself a quarter period later, so a net of B at A's phase phi behaves as the like net of A at phi
+- pi/2, and each net of the coupling block as its image (gpb, gna and gnb are gpa a quarter,
+a half and three quarters of a period later, and sc, sb and sd likewise sa). Every noisy device
+of both schematic cores and of the coupling block is frozen at the reference's node voltages
+at 8 phases, each coil and each tail's current noise at twice the carrier enter as in the single
+VCO, and each tail's slow noise enters through k_tail and k_vbp, stepped on core A in the pilot.
+
+Two things differ from the single VCO. The lag between the cores rings for several ns after a
+kick on one core, so the kicks are spaced by the lag's recovery as well as the swing's. And the
+coupling gates' bias settles through 20 kOhm and the 0.5 pF MIM in about 11 ns, so a kick on the
+lag network goes on moving the phase long after the next kick. The cycle mean of dphi/dq at gpa
+and sa, and the whole of it at vbn, which is AC ground at the carrier but moves all four gates at
+the offset, come from 2 uA DC steps in the pilot, as ts's slow path comes from k_tail. Each step
+is switched on and off again and read against the windows before and after, which takes out the
+pair's slow frequency creep. gpa and sa are kicked last, at 4 phases, for the shape of their
+sensitivity over the cycle (Design failures, "Slow drift after kicks on the coupling network").
+
+Run QM4 (``signoff sim signoff/vco_quad.toml quad_model --corner ff_cold`` on the tree of this
+note, 2026-12-26, the leaves of both cores extracted and the coupling block schematic) gives
+-120.07 dBc/Hz at 1 MHz at ff_cold, the single VCO's worst corner, against at most -112 dBc/Hz
+and against -115.3 dBc/Hz for the single VCO there (model bench of R5). The groups are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - At 1 MHz (dBc/Hz)
+     - White, flicker (dBc/Hz)
+   * - coupling block
+     - -121.6
+     - -121.8, -135.6
+   * - both cores' own devices
+     - -127.4
+     - -127.5, -144.9
+   * - both tails and their bias
+     - -130.9
+     - -133.0, -135.0
+   * - both coils
+     - -135.0
+     - -135.0, none
+
+The coupling block sets the pair's noise, and within it the twelve rppd of its slow paths: the
+four that take vbn from the tanks (-132.0 dBc/Hz each), the four gate bias resistors (-132.3
+each) and the four series rppd of the lag (-134.0 each). Their noise at the offset moves the
+coupling gates' bias, and so the coupling strength and the pair's frequency. The DC steps give
+5.07e12 rad/C at gpa, 2.62e12 at vbn and -0.29e12 at sa, where the kicks' cycle means gave
+2.87e12 at gpa and 1.22e12 at sa. The coupling pairs' own channel noise is small (-146 to -148 dBc/Hz
+each), and no run looked into why. The pair gains 4.8 dB over the single VCO, where two cores
+alone would give 3 dB. No run splits the rest, but the pair's frequency follows the tail
+current and vbp less (k_tail -0.15 MHz/mA and k_vbp -16.5 MHz/V in QM4, against -8.2 MHz/mA and
+-35 MHz/V for the single VCO at ff_cold), and the single VCO's bias sets its noise there
+(section "Phase noise of the bias"). A quieter coupling bias (a larger capacitor on vbn and on each gate,
+or lower resistors) would lower the pair's noise further, and was not tried.
+
+The bias group rests on single steps of vbp and of the tail current in the pilot, which the
+pair's frequency wander between windows (about 0.15 MHz) makes uncertain: the run before vbn was
+stepped (QM3, the same pilot without the vbn step) gave -139.5 dBc/Hz for it, with k_vbp of -4.9
+against -16.5 MHz/V. Both lie at least 9 dB below the coupling group, so the total moves by less
+than 0.5 dB between them.
+
+Two checks were run outside CI on the same tree, each with ``signoff sim signoff/vco_quad.toml
+quad_model --corner ff_cold``. Kicking core B in place of A (``QUAD_KICK_SIDE=b``, as ``make
+quad-model-check`` runs it) and taking A's sensitivity as B's a quarter period earlier gives
+-119.11 dBc/Hz, 0.96 dB above QM4, with the same frozen points. Node by node the two agree less
+well: the rms difference of dphi/dq over the cycle, against the rms of QM4's, is 26 % at dp,
+34 % at tp, 30 % at gpa and 45 % at ts, but 108 % at gp and 142 % at sa. Spacing the kicks by
+at least 12 ns of recovery instead of the pilot's 4.4 ns (``QUAD_RECOVERY_NS=12``, 646 ns
+runs) gives -120.26 dBc/Hz, 0.19 dB from QM4, and node sensitivities within 4 to 34 % of QM4's,
+while kicking B still differs from it by 105 % at gp and 131 % at sa. So a kick on A, read on
+A, settles within the CI's spacing to the total's 0.2 dB, and a kick on B, read on A through the
+coupling, does not settle as well. Averaging the two records' sensitivities, with QM4's frozen
+noise and the bench's own functions in a scratch script, gives -120.07 dBc/Hz again. We take the pair's phase noise as -120.1 to -119.1 dBc/Hz at ff_cold from the model,
+about 7 dB inside the limit, and the node-by-node disagreement of a kick on B stays in
+signoff/pending (quad_model_core_b). QM4's record names core B as the kicked core, a naming
+slip of the bench (a loop over the cores reused that name) that was fixed after the run.
+Its decks kick core A.
 
 Budgets missed
 --------------

@@ -278,15 +278,18 @@ them (W1 to W5). W3 and W5 belong to the quadrature mode.
    * - W3
      - The quadrature pair leaves the band and its sense is not set by wiring.
      - serious
-     - An RC lag in each coupling path (about 1 kOhm into the 48 um coupling gate behind a
+     - An RC lag in each coupling path (about 1.5 kOhm into the 48 um coupling gate behind a
        0.5 pF MIM), biased from vbn, the tank common mode. The lag picks B lagging A and pulls
        the pair above the tank's resonance, so the shared varactor and bank were not widened.
-       A wrong-sense start held with weaker pairs or a smaller lag (design note, "Quadrature
-       mode", and Design failures).
+       A wrong-sense start held with weaker pairs or a smaller lag, and with 1 kOhm at
+       ss_cold_bcs (design note, "Quadrature mode", and Design failures).
      - quad_edges at ss_hot and ss_cold_bcs, the sense rows of quad_startup at every corner and
        in 8 samples at tt, quad_kick (a start kicked in the wrong sense that must turn round) at
        every corner, and tests/faults/quad_wrong_sense.patch on quad_sense, all in
-       signoff/vco_quad.toml.
+       signoff/vco_quad.toml. In run Q2 the band edges are 2.3669 and 2.4827 GHz, one sense holds
+       at every corner and sample, the wrong-sense start turns round at all five corners, and
+       the fault is caught. The full eight-code sweep (make quad-sweep) is recorded in the
+       design note.
    * - W4
      - Nothing failed if the fast start broke, and the buffer's locked row named the wrong
        corner.
@@ -303,11 +306,14 @@ them (W1 to W5). W3 and W5 belong to the quadrature mode.
      - serious
      - The configurations run side by side in make test, each in its own folder, with the
        quadrature one on half of the cores. Its benches were trimmed to the times their
-       figures need (quad_osc 70 ns, quad_startup 100 ns, quad_kick 200 ns on a 10 ps step), and
-       the pair's model is not built yet.
+       figures need (quad_osc 70 ns, quad_startup 100 ns, quad_kick 200 ns on a 10 ps step). The
+       pair's model runs at ff_cold only, kicks core A and the coupling block at 8 phases (4 on
+       the slow coupling nodes) and takes core B as A a quarter period later.
      - The README's run-time section. The quadrature configuration alone took 23 min 30 s and
-       137 CPU minutes on 8 cores (run Q1), well above the 40 CPU minutes that the review
-       budgeted, and ci_run_time stays in signoff/pending.
+       137 CPU minutes on 8 cores without its model (run Q1), and 25 min 48 s and 78 CPU
+       minutes of user and system time with it on 6 workers (run Q2, with other runs beside
+       it), well above the 40 CPU minutes that the review budgeted, and ci_run_time stays in
+       signoff/pending.
 
 Findings of the review of the tail's fast start
 -----------------------------------------------
@@ -389,96 +395,6 @@ cases are the reviewer's own estimates from small decks on the kit's models.
 Checks added with the drawn tail and buffer
 -------------------------------------------
 
-Findings of the review of the quadrature mode
----------------------------------------------
-
-The quadrature mode (the design note's "Quadrature mode", with the figures of the candidates) went to one reviewer who read only the specification and that section of the note
-(Q1 to Q9). The figures of the failing cases are the reviewer's own hand estimates, and the
-reviewer ran no simulation.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 28 8 28 30
-
-   * - Id
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - Q1
-     - The wrong-sense turn was not shown at ss_cold, not run at ss_cold_bcs, and late at
-       ff_cold, and the kick was run at one vtune and code only.
-     - serious
-     - The kick bench runs 200 ns at every corner of the configuration, ss_cold_bcs among them.
-       Other codes and the vtune of the steepest tuning were not run.
-     - Rows quad_kicked_wrong and quad_turn at the five corners (quad_kick bench). In run Q1
-       the pair turned round at four corners (after about 155 ns at ss_cold) and stayed in the
-       wrong sense at ss_cold_bcs, so quad_turn is pending.
-   * - Q2
-     - Coupling between the two cores that acts alike in both directions (coil to coil, or
-       capacitance between like tank nets) fights quadrature, and about 0.1 % of coil coupling
-       or a few fF between like nets is worth about a degree.
-     - serious
-     - Not fixed. The coils are lumped and the wiring between the cores is estimated to ground
-       only, so no bench can show it yet.
-     - Not covered; signoff/pending (quad_core_coupling).
-   * - Q3
-     - At enable the coupling gates settle to vbn through 20 kOhm and about 0.57 pF (about
-       11 ns), so at ss_cold the coupling is weak while the sense is decided, and one noise
-       seed a corner can't show a rare wrong start.
-     - moderate
-     - Not fixed in this version; a smaller gate resistor would settle faster.
-     - Rows quad_startup_sense at five corners and quad_startup_sense_mismatch in 8 samples at
-       tt, each with its own tank noise, met in run Q1. Several seeds at ss_cold were not run
-       (signoff/pending, quad_enable_sense).
-   * - Q4
-     - The pair's phase noise is not estimated, and the series rppd of the lag network makes
-       noise at a poor phase of the other tank's cycle.
-     - moderate
-     - The model on the pair is not built.
-     - Row quad_phase_noise, pending as not built.
-   * - Q5
-     - The top of the band at ss_hot has about 9 MHz of margin, and the 20 fF of wiring
-       between the cores is an estimate.
-     - moderate
-     - None in this version.
-     - Row quad_high at ss_hot (quad_edges). 2.489 GHz in run Q1.
-   * - Q6
-     - The worst of 8 mismatch samples passed by 0.09 degrees, the error is read at the tanks
-       rather than at the outputs, and no mismatch was run at ss_hot on the taken block.
-     - moderate
-     - The error is read from the tank voltages, as the plan defines it.
-     - Row quad_error_mismatch at tt. In run Q1 the worst sample gave 2.16 degrees, read from
-       60 ns once the ss_cold error was found still settling at 40 ns, so the row is pending.
-       The measurement's known-answer tests
-       (tests/test_measure.py) include lags of 30, 90, -90 and 179 degrees, and the output
-       lag and the ss_hot samples were not run.
-   * - Q7
-     - No swing row for the pair at ss_hot.
-     - moderate
-     - The pair has swing rows for each core at every corner.
-     - Rows quad_swing_a and quad_swing_b (quad_osc). 1.09 Vpp at ss_hot in run Q1.
-   * - Q8
-     - A reference of one core arriving late, or a short en-low pulse, starts the pair from
-       states that no row covers.
-     - minor
-     - None.
-     - Not covered; signoff/pending (quad_enable_sense).
-   * - Q9
-     - Claims in the note without a run: the coupling ratio m, the cause of the wrong sense
-       holding, and a weaker pair's error at tt.
-     - minor
-     - The note now says which of these were not measured.
-     - The design note, "Quadrature mode".
-
-The reviewer found no problem with the start-up at ss_hot, estimating that the coupling slows
-the growth by a few ns. The run disagrees: the pair's t90 at ss_hot is 56.5 ns in run Q1, over the 50 ns of
-quad_t90, which stays in signoff/pending. The reviewer also found no slow mode or latch between
-the cores at ff_cold_wcs (the positive feedback of opposite common-mode moves through the MIM
-path is about 0.67, below one), no loss of headroom at ss_cold (the tank common mode falls by
-15 to 45 mV, away from the PMOS side), and nothing at en falling. ff_cold_wcs is not a corner of
-the quadrature configuration, so no run covers the first of these.
-
 Drawing the tail and the buffer added these checks. They were not part of a review, and are
 listed here so that each has its covering run.
 
@@ -516,3 +432,100 @@ listed here so that each has its covering run.
        into the layout script as well as the schematic and drawn and extracted again
      - Rows function (osc bench) and faststart_open (startup bench), as faults of
        signoff/vco.toml
+
+Findings of the review of the quadrature mode
+---------------------------------------------
+
+The quadrature mode (the design note's "Quadrature mode", with the figures of the candidates) went to one reviewer who read only the specification and that section of the note
+(Q1 to Q9). The figures of the failing cases are the reviewer's own hand estimates, and the
+reviewer ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The wrong-sense turn was not shown at ss_cold, not run at ss_cold_bcs, and late at
+       ff_cold, and the kick was run at one vtune and code only.
+     - serious
+     - The kick bench runs 200 ns at every corner of the configuration, ss_cold_bcs among them.
+       Other codes and the vtune of the steepest tuning were not run.
+     - Rows quad_kicked_wrong and quad_turn at the five corners (quad_kick bench). In run Q1
+       the pair turned round at four corners (after about 155 ns at ss_cold) and stayed in the
+       wrong sense at ss_cold_bcs. With the 1.5 kOhm lag of run Q2 it turns round at all five,
+       after 44 to 91 ns.
+   * - Q2
+     - Coupling between the two cores that acts alike in both directions (coil to coil, or
+       capacitance between like tank nets) fights quadrature, and about 0.1 % of coil coupling
+       or a few fF between like nets is worth about a degree.
+     - serious
+     - Not fixed. The coils are lumped and the wiring between the cores is estimated to ground
+       only, so no bench can show it yet.
+     - Not covered; signoff/pending (quad_core_coupling).
+   * - Q3
+     - At enable the coupling gates settle to vbn through 20 kOhm and about 0.57 pF (about
+       11 ns), so at ss_cold the coupling is weak while the sense is decided, and one noise
+       seed a corner can't show a rare wrong start.
+     - moderate
+     - Not fixed in this version; a smaller gate resistor would settle faster.
+     - Rows quad_startup_sense at five corners and quad_startup_sense_mismatch in 8 samples at
+       tt, each with its own tank noise, met in run Q1. Several seeds at ss_cold were not run
+       (signoff/pending, quad_enable_sense).
+   * - Q4
+     - The pair's phase noise is not estimated, and the series rppd of the lag network makes
+       noise at a poor phase of the other tank's cycle.
+     - moderate
+     - The model on the pair, with every device of both cores and of the coupling block.
+     - Row quad_phase_noise at ff_cold (quad_model bench). -120.07 dBc/Hz in run QM4, set
+       by the coupling block's resistors (design note, "Phase noise of the pair"), where the
+       series rppd of the lag are the third of three groups of resistors.
+   * - Q5
+     - The top of the band at ss_hot has about 9 MHz of margin, and the 20 fF of wiring
+       between the cores is an estimate.
+     - moderate
+     - None in this version.
+     - Row quad_high at ss_hot (quad_edges). 2.489 GHz in run Q1, and 2.4827 GHz with the
+       larger lag of run Q2, so the margin is now about 3 MHz.
+   * - Q6
+     - The worst of 8 mismatch samples passed by 0.09 degrees, the error is read at the tanks
+       rather than at the outputs, and no mismatch was run at ss_hot on the taken block.
+     - moderate
+     - The error is read from the tank voltages, as the plan defines it.
+     - Row quad_error_mismatch at tt. In run Q1 the worst sample gave 2.16 degrees, read from
+       60 ns once the ss_cold error was found still settling at 40 ns. With the 1.5 kOhm lag
+       the worst gives 1.88 degrees (run Q2), about 0.1 degree from the limit, and 2 of the 30
+       samples of make mismatch lie above 2 degrees (signoff/pending).
+       The measurement's known-answer tests
+       (tests/test_measure.py) include lags of 30, 90, -90 and 179 degrees, and the output
+       lag and the ss_hot samples were not run.
+   * - Q7
+     - No swing row for the pair at ss_hot.
+     - moderate
+     - The pair has swing rows for each core at every corner.
+     - Rows quad_swing_a and quad_swing_b (quad_osc). 1.09 Vpp at ss_hot in run Q1, 1.11 Vpp in
+       run Q2.
+   * - Q8
+     - A reference of one core arriving late, or a short en-low pulse, starts the pair from
+       states that no row covers.
+     - minor
+     - None.
+     - Not covered; signoff/pending (quad_enable_sense).
+   * - Q9
+     - Claims in the note without a run: the coupling ratio m, the cause of the wrong sense
+       holding, and a weaker pair's error at tt.
+     - minor
+     - The note now says which of these were not measured.
+     - The design note, "Quadrature mode".
+
+The reviewer found no problem with the start-up at ss_hot, estimating that the coupling slows
+the growth by a few ns. The runs disagree: the pair's t90 at ss_hot is 56.5 ns in run Q1 and
+60.1 ns in run Q2, over the 50 ns of quad_t90, which stays in signoff/pending. The reviewer also found no slow mode or latch between
+the cores at ff_cold_wcs (the positive feedback of opposite common-mode moves through the MIM
+path is about 0.67, below one), no loss of headroom at ss_cold (the tank common mode falls by
+15 to 45 mV, away from the PMOS side), and nothing at en falling. ff_cold_wcs is not a corner of
+the quadrature configuration, so no run covers the first of these.

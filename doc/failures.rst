@@ -572,9 +572,20 @@ sense with 0.5, 1.2 and 2.0 kOhm of series rppd, and also from wrong-sense seeds
 and 200 uA. With 48 um, 0.3 kOhm kept it too, while 0.5 kOhm turned the pair round after about
 100 ns and 1.0 kOhm after about 75 ns at tt. The wrong sense holds because the swing and the
 frequency move together in this core, so a phase error of one core shifts both swings in a way
-that pulls the pair back. The taken block has 48 um pairs and 1.0 kOhm (design note, "Quadrature
-mode"). Each run was ``signoff sim signoff/vco_quad.toml BENCH --corner tt`` in a scratch copy of
-the tree with only the coupling block changed.
+that pulls the pair back. The block of run Q1 had 48 um pairs and 1.0 kOhm (design note,
+"Quadrature mode"). Each run was ``signoff sim signoff/vco_quad.toml BENCH --corner tt`` in a
+scratch copy of the tree with only the coupling block changed.
+
+Run Q1 then kept the wrong sense at ss_cold_bcs for the whole 200 ns of quad_kick (-89.7
+degrees at its end), where the rppd is lowest and so the lag least. Two attempts followed, each
+in a scratch copy with only the coupling block changed, run in the order quad_kick at
+ss_cold_bcs, quad_edges and quad_startup at ss_hot, and quad_osc at tt with its 8 samples. The
+gate bias at 5 kOhm instead of 20 kOhm turned the pair round at ss_cold_bcs only after about
+150 ns, and took its t90 at ss_hot to 59.5 ns and its swing there to 1.045 Vpp, so it was
+stopped. A series rppd of about 1.5 kOhm (l 5.4 um) turned it round after about 85 to 90 ns, and
+is taken. In run Q2 the pair turns round at all five corners (89.8 degrees at the end at
+ss_cold_bcs). It costs some of the lag's upward pull (2.4827 GHz at the top of the band at
+ss_hot, against 2.489 GHz in Q1) and 3.5 ns of t90 at ss_hot.
 
 Quadrature error over mismatch above 2 degrees
 ----------------------------------------------
@@ -583,7 +594,12 @@ With 24 um coupling pairs, seven fixed-seed mismatch samples of the quad_osc ben
 carried the samples to those corners). The same sample, the fourth, is the worst at every
 corner. A stronger coupling holds the phase against the frequency difference of the two tanks,
 so the pairs went to 48 um, which gave 2.22 degrees at tt with 0.3 kOhm, 2.25 degrees with
-0.5 kOhm and 1.91 degrees with the taken 1.0 kOhm, against at most 2 degrees.
+0.5 kOhm and 1.91 degrees with 1.0 kOhm, against at most 2 degrees. Read from 60 ns, the 1.0 kOhm
+block of run Q1 gave 2.16 degrees in sample 4. The 1.5 kOhm network taken for the wrong-sense
+start (above) gave 0.19 to 1.88 degrees in the 8 samples of run Q2, sample 4 again the worst, so
+the larger lag holds the phase against the tanks' mismatch better, even though its
+sense-selecting term (|H| sin phi, about 0.26 against 0.34 by hand) is weaker. Sample 4 was
+still moving by about 0.05 degrees in 6 ns at 60 ns, so its margin is about 0.1 degree.
 
 Quadrature error still settling at ss_cold
 ------------------------------------------
@@ -603,5 +619,50 @@ still growing, and run Q1 (100 ns, the final swing from the last 20 ns) gave 56.
 most 50 ns, where the single VCO takes 47.7 ns (R5). The tanks stay below a few mV for about
 40 ns and then grow, so the pair grows from tank noise more slowly than the single core. The
 coupling networks load each tank with the loss of their series rppd, and each tank node carries
-20 fF more of estimated wiring, which we take to be the cause, though no run separated them. No
-fix was tried, and quad_t90 stays in signoff/pending.
+20 fF more of estimated wiring, which we take to be the cause, though no run separated them.
+
+Two attempts at other ends are recorded above ("Quadrature pair kept a start in the wrong
+sense"): the 5 kOhm gate bias gave 59.5 ns, and the taken 1.5 kOhm network gives 60.05 ns in run
+Q2. The gates' settling through the bias resistor does not hold the start, because the MIM
+carries most of the tanks' common-mode step onto the gates at enable. At ss_hot the tanks reach
+0.1 % of their final swing after about 38 ns and then grow tenfold in about 6 ns, so t90 is set
+by the net negative conductance. Each coupling pair takes NMOS current from its own core and
+gives back only |H| sin phi of its gm in the chosen sense, and its network loads the other tank,
+so every sizing that holds the lock better starts more slowly. quad_t90 stays in
+signoff/pending, and a third attempt must come from outside the coupling block (a stronger
+core at ss_hot, or less wiring on the tanks).
+
+Kicks on the pair spaced by the swing's recovery
+------------------------------------------------
+The first quad_model run (QM1, ``signoff sim signoff/vco_quad.toml quad_model --corner
+ff_cold`` on the circuits of Q1) spaced its kicks by the swing's recovery after the pilot's kick
+on tpa, 2.6 ns, as the single VCO's model does. Read cycle by cycle against the reference, the
+phase after a kick on one core rang with the lag between the cores and was still moving at the
+next kick, and the pilot's frequency in its first window lay 0.02 % below the frequency later in
+the run, so the eighth dp kick fell at the phase of the first. QM1 gave -116.0 dBc/Hz. The bench
+now spaces its kicks by the lag's recovery as well (from the pilot's tpa kick, until B's lag
+stays within a tenth of its largest deviation, 9.4 ns there) and times them on a later window of
+the pilot. That gave -114.85 dBc/Hz on the same circuits (QM2).
+
+Slow drift after kicks on the coupling network
+----------------------------------------------
+In QM2 a kick on xq.gpa still moved the pair's phase by about 0.04 mrad/ns when the next kick
+came 11.7 ns later, because the coupling gate's bias settles through 20 kOhm and the 0.5 pF MIM
+in about 11 ns, and a kick on xq.sa, which followed it, inherited that drift. So the kicked
+cycle mean of dphi/dq at gpa was too small and that at sa had the wrong sign. The bench now takes
+the cycle mean at gpa and sa from a 2 uA DC step in the pilot, switched on and off again 50 ns
+apart so that the pair's slow frequency creep cancels, as the single VCO's model takes the tail's
+slow path from k_tail. It kicks those two nodes last, at 4 phases, so that their drift can't
+reach the core's kicks. On the circuits of Q2 the step gives 5.07e12 rad/C at gpa against
+2.87e12 from the kicks, and -0.29e12 at sa against +1.22e12 (QM3, -118.53 dBc/Hz, against
+-120.16 from the kicked means in run Q2).
+
+vbn taken as AC ground
+----------------------
+QM3 took vbn as AC ground, as 0.6 pF holds it to about 110 Ohm at the carrier against the 20 kOhm
+to each gate. At the offset, though, vbn sits behind about 5 kOhm to the tanks and moves all four
+coupling gates at once, so the noise of every resistor that ends on it moves the pair's
+frequency. A 2 uA step on vbn in the pilot gives 2.62e12 rad/C, half of gpa's 5.07e12, which
+takes most of the weight off the gate bias resistors and puts it on the four rppd from the tanks
+to vbn. The bench now takes vbn's dphi/dq from that step, and gives -120.07 dBc/Hz (QM4).
+

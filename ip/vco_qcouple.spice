@@ -12,16 +12,18 @@ xmcc tpb gpb vss vss sg13_lv_nmos w=48u l=0.13u ng=12 as=8.77p ad=8.18p ps=62.1u
 xmcd tnb gnb vss vss sg13_lv_nmos w=48u l=0.13u ng=12 as=8.77p ad=8.18p ps=62.1u pd=58.1u
 
 * lag networks, series rppd into the gate through a DC-blocking MIM
-* About 1 kOhm against the 48u gate lags by roughly 60 degrees, estimated from the gate's
+* About 1.5 kOhm against the 48u gate lags by roughly 70 degrees, estimated from the gate's
 * capacitance. The lag picks B lagging A and pulls the pair above the tank's resonance, which
-* offsets the block's load on the tanks. 0.3 kOhm left a wrong-sense start in the wrong sense.
-xrsa tpb sa vss rppd w=1u l=3.6u b=0
+* offsets the block's load on the tanks. A wrong-sense start stayed wrong with 1 kOhm at
+* ss_cold_bcs, where the rppd is lowest, and with 0.3 kOhm at tt. More lag takes the top of the
+* band at ss_hot closer to 2.48 GHz.
+xrsa tpb sa vss rppd w=1u l=5.4u b=0
 xcsa sa gpa cap_cmim w=18u l=18u
-xrsb tnb sb vss rppd w=1u l=3.6u b=0
+xrsb tnb sb vss rppd w=1u l=5.4u b=0
 xcsb sb gna cap_cmim w=18u l=18u
-xrsc tna sc vss rppd w=1u l=3.6u b=0
+xrsc tna sc vss rppd w=1u l=5.4u b=0
 xcsc sc gpb cap_cmim w=18u l=18u
-xrsd tpa sd vss rppd w=1u l=3.6u b=0
+xrsd tpa sd vss rppd w=1u l=5.4u b=0
 xcsd sd gnb cap_cmim w=18u l=18u
 
 * gate bias from vbn, 20 kOhm, high-pass near 16 MHz

@@ -276,3 +276,33 @@ def test_quadrature_lag_needs_the_second_signal():
     time, first = sine(1e9, stop=30 * NS)
     with pytest.raises(measure.MeasureError):
         measure.quadrature_lag(time, first, np.full_like(first, 0.3), 1 * NS, 20)
+
+
+# lag in each period
+
+@pytest.mark.parametrize("lag", [90.0, -60.0])
+def test_cycle_lags_of_two_sines(lag):
+    time, first = sine(2.5e9, stop=10 * NS)
+    _, second = sine(2.5e9, stop=10 * NS, phase=-math.radians(lag))
+    mids, lags = measure.cycle_lags(time, first, second, 1 * NS, 9 * NS)
+    assert len(lags) >= 18
+    assert np.all(np.diff(mids) == pytest.approx(0.4 * NS, rel=1e-3))
+    assert lags == pytest.approx(np.full(len(lags), lag), abs=0.1)
+
+
+def test_cycle_lags_follow_a_step_of_the_lag():
+    # the second signal moves from 90 to 45 degrees behind at 5 ns
+    time, first = sine(1e9, stop=10 * NS)
+    shift = np.where(time < 5 * NS, math.pi / 2, math.pi / 4)
+    second = np.sin(2 * math.pi * 1e9 * time - shift)
+    mids, lags = measure.cycle_lags(time, first, second, 0.5 * NS, 9.5 * NS)
+    assert lags[mids < 4 * NS] == pytest.approx(90.0, abs=0.1)
+    assert lags[mids > 6 * NS] == pytest.approx(45.0, abs=0.1)
+
+
+def test_cycle_lags_need_cycles_and_the_second_signal():
+    time, first = sine(1e9, stop=10 * NS)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_lags(time, first, first, 8 * NS, 9 * NS)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_lags(time, first, np.full_like(first, 0.3), 1 * NS, 9 * NS)

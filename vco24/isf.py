@@ -80,9 +80,10 @@ def pilot(setup, core_name, core_text, tag):
     return pilot_figures(table, tag, kicked)
 
 
-def pilot_figures(table, tag, kicked=KICKED):
-    """Figures of a pilot run from its waveforms."""
-    p = PILOT
+def pilot_figures(table, tag, kicked=KICKED, schedule=None, charges=None):
+    """Figures of a pilot run from its waveforms, on the single VCO's schedule unless given."""
+    p = schedule or PILOT
+    charges = charges or PILOT_CHARGE
     time, tank = table["time"], table["tp"] - table["tn"]
 
     def frequency(window):
@@ -104,7 +105,7 @@ def pilot_figures(table, tag, kicked=KICKED):
             (np.interp(t - 20e-12, time, signal) - np.interp(t - 20e-12 - period, time, signal))
         if abs(jump) <= 0:
             raise measure.MeasureError(f"pilot {tag}: no voltage step from the kick on {node}")
-        capacitance[node] = PILOT_CHARGE[node] / jump
+        capacitance[node] = charges[node] / jump
         swing[node] = measure.peak_to_peak(time, signal, t - 10 * period, t - period)
         if capacitance[node] <= 0:
             raise measure.MeasureError(f"pilot {tag}: kick on {node} moved it the wrong way")
@@ -132,7 +133,7 @@ def pilot_figures(table, tag, kicked=KICKED):
             "k_vbp": sensitivity_vbp, "k_tail": sensitivity_tail, "crossing": measure.crossings(time, tank, 0.0, "rise")}
 
 
-def kick_plan(pilot_figures):
+def kick_plan(pilot_figures, phases=None, settle_ns=SETTLE_NS, anchor_ns=None, solo=SOLO):
     """Kick times and charges, spaced by the recovery.
 
     ts takes about a thirtieth of the other nodes' charge, so the phase drift that a kick on tp
@@ -140,16 +141,18 @@ def kick_plan(pilot_figures):
     dphi/dq 70 times smaller). The ts kicks therefore come first, in a stretch of their own,
     and the other nodes follow in turn, one phase a round.
     """
+    phases = phases or PHASES
+    anchor_ns = PILOT["tp"] if anchor_ns is None else anchor_ns
     period = 1 / pilot_figures["f0"]
     spacing = math.ceil(pilot_figures["recovery"] / period + WINDOW_CYCLES + 1) * period
     edges = pilot_figures["crossing"]
-    anchor = edges[edges < PILOT["tp"] * NS][-1]
-    others = [node for node in pilot_figures["capacitance"] if node not in SOLO]
-    order = [(node, j) for node in SOLO for j in range(PHASES)] + [(node, j) for j in range(PHASES) for node in others]
+    anchor = edges[edges < anchor_ns * NS][-1]
+    others = [node for node in pilot_figures["capacitance"] if node not in solo]
+    order = [(node, j) for node in solo for j in range(phases)] + [(node, j) for j in range(phases) for node in others]
     plan = []
     for index, (node, j) in enumerate(order):
-        phase = 2 * math.pi * j / PHASES
-        cycles = math.ceil((SETTLE_NS * NS + index * spacing - anchor) / period)
+        phase = 2 * math.pi * j / phases
+        cycles = math.ceil((settle_ns * NS + index * spacing - anchor) / period)
         charge = KICK_SIGN * KICK_FRACTION * pilot_figures["swing"][node] * pilot_figures["capacitance"][node]
         plan.append((node, anchor + cycles * period + phase / (2 * math.pi) * period, charge))
     stop = plan[-1][1] + spacing

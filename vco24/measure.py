@@ -198,6 +198,25 @@ def quadrature_lag(time, first, second, start, cycles, level=0.0):
     return float(math.degrees(np.angle(mean_vector)))
 
 
+def cycle_lags(time, first, second, start, stop, level=0.0):
+    """Lag in degrees of second behind first in each period of first from start to stop, as
+    (middle of the period, lag) from the rising crossings, folded to -180 to 180."""
+    own = crossings(time, first, level, "rise")
+    own = own[(own >= start) & (own <= stop)]
+    if len(own) < 3:
+        raise MeasureError(f"{len(own)} rising crossings of the first signal from {start:g} to {stop:g} s, need 3")
+    other = crossings(time, second, level, "rise")
+    mids, lags = [], []
+    for begin, end in zip(own[:-1], own[1:]):
+        later = other[other >= begin]
+        if len(later) == 0:
+            raise MeasureError(f"no rising crossing of the second signal after {begin:g} s")
+        lag = 360 * (later[0] - begin) / (end - begin)
+        mids.append(0.5 * (begin + end))
+        lags.append((lag + 180) % 360 - 180)
+    return np.array(mids), np.array(lags)
+
+
 def tuning_span(ranges):
     """Lowest and highest frequency and least overlap of adjacent codes.
 

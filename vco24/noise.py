@@ -134,13 +134,14 @@ GROUPS = ("core", "tank", "bias")
 FLICKER_SOURCES = re.compile(r"flicker|1/f|1overf")
 
 
-def group_sums(terms, groups):
-    """White and flicker sums of the groups core, tank and bias from each source's (white, flicker).
+def group_sums(terms, groups, names=GROUPS):
+    """White and flicker sums of the named groups (core, tank and bias unless given) from each
+    source's (white, flicker).
 
     groups maps every source to its group; a source in no group, or a term that is negative or not
     finite, is an error.
     """
-    sums = {group: [0.0, 0.0] for group in GROUPS}
+    sums = {group: [0.0, 0.0] for group in names}
     for name, (white, flicker) in terms.items():
         group = groups.get(name)
         if group not in sums:

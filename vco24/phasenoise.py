@@ -20,6 +20,13 @@ OFFSET = 1e6
 # The whole curve costs seconds against the minutes of the transients, and gives the 1/f^3 corner
 CURVE = (1e4, 1e7, 4)
 BIAS_RAW = "bias_noise_{tag}.raw"
+GROUND = ("vss", "0")
+
+
+def label(net):
+    """A net's name as part of an element's name: inner nets of an instance lose their dots."""
+    return net.replace(".", "_")
+
 
 def offsets_of(sweep):
     """Offsets in Hz of an ngspice sweep: one offset, or (start, stop, points a decade)."""
@@ -77,33 +84,47 @@ def bias_terms(path, offsets):
     return terms
 
 
-def frozen_deck(setup, core_text, frozen, mean_ts, pilot_figures, f0, tag, sweep=OFFSET):
-    """.noise of every noisy core device at each frozen point, the coil, and the tail block."""
-    devices = circuit.noisy_devices(core_text)
-    lines = ["* VCO24 frozen noise", f".include {setup.header}", f".include {setup.netlist}",
-             setup.leaves.rstrip(), f".include {os.path.join(setup.root, 'ip', 'vco_coil.spice')}",
-             "vdum dum 0 dc 0 ac 1", "rdum dum 0 1"]
-    analyses = []
+def held_lines(devices, frozen, sweep, f0):
+    """Every noisy device held at each frozen point, with .noise of the current through its first
+    terminal: (netlist lines, control lines). A frozen point maps a net to its voltage, and ground
+    is vss or 0."""
+    lines, analyses = [], []
     for j, point in enumerate(frozen):
         for net, value in point.items():
-            if net != "vss":
-                lines.append(f"vf{j}_{net} nf{j}_{net} 0 dc {value:.6g}")
+            if net not in GROUND:
+                lines.append(f"vf{j}_{label(net)} nf{j}_{label(net)} 0 dc {value:.6g}")
         for name, nodes, cell, parameters in devices:
-            held = ["0" if net == "vss" else f"nf{j}_{net}" for net in nodes]
+            held = ["0" if net in GROUND else f"nf{j}_{label(net)}" for net in nodes]
             sensed = f"ns{j}_{name}"
             lines += [f"{name}_{j} {sensed} {' '.join(held[1:])} {cell} {parameters}",
                       f"vs{j}_{name} {sensed} {held[0]} 0",
                       f"h{j}_{name} o{j}_{name} 0 vs{j}_{name} 1"]
             analyses += noise_lines(f"o{j}_{name}", f"o{j}_{name}", sweep, f0)
-    lines += ["xcoil_f ncoil 0 vco_coil", "vscoil ncoil 0 0", "hcoil ocoil 0 vscoil 1"]
-    analyses += noise_lines("ocoil", "ocoil", f0)
-    lines += [f"vvdd_f vdd_f 0 {setup.vdd}", "iref_f iref_f 0 100u", "rref_f iref_f 0 100k", "cref_f iref_f 0 1p",
-              f"ven_f en_f 0 {setup.vdd}", "xtail_f vdd_f iref_f en_f ts_f vbp_f 0 vco_tail",
-              f"vts_f nts_f 0 dc {mean_ts:.6g}", "vst_f ts_f nts_f 0", "htail otail 0 vst_f 1",
-              f"bslow oslow 0 v = {pilot_figures['k_tail']:.6e} * i(vst_f) + {pilot_figures['k_vbp']:.6e} * v(vbp_f)"]
-    analyses += noise_lines("otail", "otail", 2 * f0)
-    analyses += bias_lines(tag, sweep)
-    lines += [".option num_threads=1", ".control", "set filetype=ascii", *analyses, ".endc", ".end", ""]
+    return lines, analyses
+
+
+def tank_and_bias_lines(setup, mean_ts, pilot_figures, f0, tag, sweep):
+    """The coil at the carrier, the tail block's current at twice the carrier, and the slow bias
+    path at the offsets: (netlist lines, control lines)."""
+    lines = ["xcoil_f ncoil 0 vco_coil", "vscoil ncoil 0 0", "hcoil ocoil 0 vscoil 1",
+             f"vvdd_f vdd_f 0 {setup.vdd}", "iref_f iref_f 0 100u", "rref_f iref_f 0 100k", "cref_f iref_f 0 1p",
+             f"ven_f en_f 0 {setup.vdd}", "xtail_f vdd_f iref_f en_f ts_f vbp_f 0 vco_tail",
+             f"vts_f nts_f 0 dc {mean_ts:.6g}", "vst_f ts_f nts_f 0", "htail otail 0 vst_f 1",
+             f"bslow oslow 0 v = {pilot_figures['k_tail']:.6e} * i(vst_f) + {pilot_figures['k_vbp']:.6e} * v(vbp_f)"]
+    analyses = noise_lines("ocoil", "ocoil", f0) + noise_lines("otail", "otail", 2 * f0) + bias_lines(tag, sweep)
+    return lines, analyses
+
+
+def frozen_deck(setup, core_text, frozen, mean_ts, pilot_figures, f0, tag, sweep=OFFSET):
+    """.noise of every noisy core device at each frozen point, the coil, and the tail block."""
+    devices = circuit.noisy_devices(core_text)
+    held, held_analyses = held_lines(devices, frozen, sweep, f0)
+    rest, rest_analyses = tank_and_bias_lines(setup, mean_ts, pilot_figures, f0, tag, sweep)
+    lines = ["* VCO24 frozen noise", f".include {setup.header}", f".include {setup.netlist}",
+             setup.leaves.rstrip(), f".include {os.path.join(setup.root, 'ip', 'vco_coil.spice')}",
+             "vdum dum 0 dc 0 ac 1", "rdum dum 0 1", *held, *rest,
+             ".option num_threads=1", ".control", "set filetype=ascii", *held_analyses, *rest_analyses,
+             ".endc", ".end", ""]
     return "\n".join(lines), devices
 
 
@@ -112,6 +133,42 @@ def membership(devices):
     groups = {name: "core" for name, _, _, _ in devices}
     groups.update({"coil": "tank", "tail": "bias", "bias": "bias"})
     return groups
+
+
+def device_terms(devices, values, at, offsets, sensitivity_of):
+    """(white, flicker) of every held device at each offset, weighted by dphi/dq of its two ends.
+
+    sensitivity_of(net) gives dphi/dq of a net at the frozen points' phases at.
+    """
+    terms = {}
+    for name, nodes, cell, _ in devices:
+        white = np.array([values[f"o{j}_{name}_w"] ** 2 for j in range(len(at))])
+        first, second = circuit.noise_ends(nodes, cell)
+        weight = sensitivity_of(first) - sensitivity_of(second)
+        terms[name] = []
+        for i in range(len(offsets)):
+            total = np.array([values[f"o{j}_{name}_{i}"] ** 2 for j in range(len(at))])
+            terms[name].append(noise.source_terms(at, weight, white, np.clip(total - white, 0, None)))
+    return terms
+
+
+def summary(terms, groups, offsets, names=noise.GROUPS):
+    """Phase-noise curve, group sums, shares and 1/f^3 corner from every source's terms."""
+    by_offset = [noise.group_sums({name: parts[i] for name, parts in terms.items()}, groups, names)
+                 for i in range(len(offsets))]
+    totals = [sum(white + flicker for white, flicker in sums.values()) for sums in by_offset]
+    pn = [noise.to_dbc(total, offset) for total, offset in zip(totals, offsets)]
+    at_1m = int(np.argmin(np.abs(offsets - OFFSET)))
+    corner, extrapolated = noise.corner_offset(offsets, [sum(w for w, _ in sums.values()) for sums in by_offset],
+                                               [sum(f for _, f in sums.values()) for sums in by_offset])
+    total = totals[at_1m]
+    shares = {name: 10 * math.log10(sum(parts[at_1m]) / total) if sum(parts[at_1m]) > 0 else -math.inf
+              for name, parts in terms.items()}
+    return {"pn_dbc": pn[at_1m], "offsets": offsets, "pn_curve": pn, "shares": shares,
+            "groups": by_offset[at_1m], "groups_curve": by_offset, "corner_hz": corner,
+            "corner_extrapolated": extrapolated, "offset": offsets[at_1m],
+            "parts_dbc": {name: [noise.to_dbc(w, OFFSET) if w > 0 else None, noise.to_dbc(f, OFFSET) if f > 0 else None]
+                          for name, (w, f) in ((n, t[at_1m]) for n, t in terms.items())}}
 
 
 def phase_noise(setup, core_name, core_text, device_text, tag, pilot_figures, sweep=OFFSET, cycle=None):
@@ -130,16 +187,7 @@ def phase_noise(setup, core_name, core_text, device_text, tag, pilot_figures, sw
 
     at = sensitivity["dp"][0]
     offsets = offsets_of(sweep)
-    # terms[name][i] = (white, flicker) at offset i
-    terms = {}
-    for name, nodes, cell, _ in devices:
-        white = np.array([values[f"o{j}_{name}_w"] ** 2 for j in range(len(at))])
-        first, second = circuit.noise_ends(nodes, cell)
-        weight = isf.sensitivity_at(sensitivity, at, first) - isf.sensitivity_at(sensitivity, at, second)
-        terms[name] = []
-        for i in range(len(offsets)):
-            total = np.array([values[f"o{j}_{name}_{i}"] ** 2 for j in range(len(at))])
-            terms[name].append(noise.source_terms(at, weight, white, np.clip(total - white, 0, None)))
+    terms = device_terms(devices, values, at, offsets, lambda net: isf.sensitivity_at(sensitivity, at, net))
     tank = isf.sensitivity_at(sensitivity, at, "tp") - isf.sensitivity_at(sensitivity, at, "tn")
     coil = noise.source_terms(at, tank, np.full_like(at, values["ocoil_0"] ** 2), np.zeros_like(at))
     ts = isf.sensitivity_at(sensitivity, at, "ts")
@@ -149,22 +197,10 @@ def phase_noise(setup, core_name, core_text, device_text, tag, pilot_figures, sw
     terms["tail"] = [tail] * len(offsets)
     terms["bias"] = bias_terms(os.path.join(setup.workdir, BIAS_RAW.format(tag=tag)), offsets)
 
-    groups = membership(devices)
-    by_offset = [noise.group_sums({name: parts[i] for name, parts in terms.items()}, groups) for i in range(len(offsets))]
-    totals = [sum(white + flicker for white, flicker in sums.values()) for sums in by_offset]
-    pn = [noise.to_dbc(total, offset) for total, offset in zip(totals, offsets)]
-    at_1m = int(np.argmin(np.abs(offsets - OFFSET)))
-    corner, extrapolated = noise.corner_offset(offsets, [sum(w for w, _ in sums.values()) for sums in by_offset],
-                                               [sum(f for _, f in sums.values()) for sums in by_offset])
-    total = totals[at_1m]
-    shares = {name: 10 * math.log10(sum(parts[at_1m]) / total) if sum(parts[at_1m]) > 0 else -math.inf
-              for name, parts in terms.items()}
-    return {"pn_dbc": pn[at_1m], "offsets": offsets, "pn_curve": pn, "isf": sensitivity, "ripple_pct": ripple,
-            "swing_vpp": swing, "itail": itail, "spacing": spacing, "cycle": cycle_values, "shares": shares,
-            "groups": by_offset[at_1m], "groups_curve": by_offset, "corner_hz": corner,
-            "corner_extrapolated": extrapolated, "offset": offsets[at_1m],
-            "parts_dbc": {name: [noise.to_dbc(w, OFFSET) if w > 0 else None, noise.to_dbc(f, OFFSET) if f > 0 else None]
-                          for name, (w, f) in ((n, t[at_1m]) for n, t in terms.items())}}
+    result = summary(terms, membership(devices), offsets)
+    result.update({"isf": sensitivity, "ripple_pct": ripple, "swing_vpp": swing, "itail": itail,
+                   "spacing": spacing, "cycle": cycle_values})
+    return result
 
 
 def group_lines(groups, offset):

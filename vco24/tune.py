@@ -46,16 +46,21 @@ def vtune_levels(vdd, levels=2):
     return (low, *(round(low + index * step, 6) for index in range(1, levels - 1)), high)
 
 
+def environment_count(name, default, least):
+    """A whole number from the environment variable name, default unless set."""
+    text = os.environ.get(name, str(default))
+    try:
+        count = int(text)
+    except ValueError:
+        raise measure.MeasureError(f"{name} must be a whole number, not {text!r}") from None
+    if count < least:
+        raise measure.MeasureError(f"{name} must be at least {least}, not {count}")
+    return count
+
+
 def level_count():
     """Number of vtune levels from TUNE_LEVELS, two unless set."""
-    text = os.environ.get("TUNE_LEVELS", "2")
-    try:
-        levels = int(text)
-    except ValueError:
-        raise measure.MeasureError(f"TUNE_LEVELS must be a whole number, not {text!r}") from None
-    if levels < 2:
-        raise measure.MeasureError(f"TUNE_LEVELS must be at least 2, not {levels}")
-    return levels
+    return environment_count("TUNE_LEVELS", 2, 2)
 
 
 def deck(code, vdd, header, netlist, root, levels=2):
@@ -140,14 +145,19 @@ def write_curve(path, vdd, plateaus):
                 handle.write(f"{code},{level:.6g},{value / 1e9:.6f}\n")
 
 
-def run_code(code, vdd, header, netlist, root, workdir, levels=2):
-    name = os.path.join(workdir, f"tune_code{code}.sp")
+def simulate(workdir, stem, text, code):
+    """Write the deck of one code as stem.sp and run ngspice on it, its log in stem.log."""
+    name = os.path.join(workdir, f"{stem}.sp")
     with open(name, "w") as handle:
-        handle.write(deck(code, vdd, header, netlist, root, levels))
-    with open(os.path.join(workdir, f"tune_code{code}.log"), "w") as log:
+        handle.write(text)
+    with open(os.path.join(workdir, f"{stem}.log"), "w") as log:
         done = subprocess.run(["ngspice", "-b", name], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise measure.MeasureError(f"code {code}: ngspice exited {done.returncode}")
+
+
+def run_code(code, vdd, header, netlist, root, workdir, levels=2):
+    simulate(workdir, f"tune_code{code}", deck(code, vdd, header, netlist, root, levels), code)
     table = measure.read_table(os.path.join(workdir, f"tune_code{code}.txt"), ["tp", "tn"])
     return plateau_frequencies(table, levels)
 

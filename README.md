@@ -116,9 +116,9 @@ its cause and fix.
 Two VCO24 cores locked in quadrature make the quadrature mode, for the I and Q mixers of a
 transceiver. Each core keeps its own tail, coil, varactor, bank and buffer, en, vtune and the
 code are shared, and the coupling block `vco_qcouple` adds an NMOS pair of 48 um to each core's
-tank, driven from the other core's tank through an RC lag (about 1 kOhm into the gate, behind a
-0.5 pF MIM) and biased at the common mode of the four tank nodes (vbn). A drives B directly and B
-drives A crossed, and the lag makes B lag A by a quarter period.
+tank, driven from the other core's tank through an RC lag (about 1.5 kOhm into the gate, behind
+a 0.5 pF MIM) and biased at the common mode of the four tank nodes (vbn). A drives B directly and
+B drives A crossed, and the lag makes B lag A by a quarter period.
 
 ```
   core A (tail, core, coil, varactor, bank, buffer) --tpa,tna--+--> opa, ona
@@ -139,34 +139,38 @@ single VCO for its run to the coupling block.
 
 ### Results of the pair
 
-All figures come from run Q1, `signoff run signoff/vco_quad.toml` on the tree of this README,
-run alone on 8 cores (2026-12-26), with the five leaves of each core extracted and the coupling
-block and the wiring between blocks estimated. The rows are the project's own, at the
-specification's four corners and ss_cold_bcs. Four rows are missed and stand in
-`signoff/pending`, and the pair's phase-noise row is not built.
+All figures come from run Q2, `signoff run signoff/vco_quad.toml -j 6` on the circuits and
+benches of this README (2026-12-26), with the five leaves of each core extracted and the coupling
+block and the wiring between blocks estimated. The phase noise comes from run QM4, `signoff sim
+signoff/vco_quad.toml quad_model --corner ff_cold` on the tree of this README, because Q2 ran an
+earlier version of the model bench (Design failures, "Slow drift after kicks on the coupling
+network"). The rows are the project's own, at the specification's four corners and
+ss_cold_bcs. One row is missed and stands in `signoff/pending`.
 
 | Figure | Limit | Worst | At |
 |---|---|---|---|
-| Quadrature error, B's lag behind A less 90 degrees | at most 1 degree | 0.19 degrees | ss_cold_bcs |
-| Quadrature error, 8 mismatch samples | at most 2 degrees | 2.16 degrees, missed (sample 4) | tt |
-| Sense from a kick on core A (B lags A) | 45 to 135 degrees | 90.14 degrees | tt |
-| Sense from tank noise at enable | 45 to 135 degrees | 89.95 degrees | ss_hot |
-| Sense from tank noise, 8 mismatch samples | 45 to 135 degrees | 89.0 to 92.0 degrees | tt |
-| Start-up t90 from tank noise, both cores | at most 50 ns | 56.5 ns, missed | ss_hot |
-| Wrong-sense kick leaves B leading A (bench check) | at most -45 degrees | -89.6 degrees | ff_cold |
-| Wrong-sense kick turned round after 200 ns | 45 to 135 degrees | -89.7 degrees, missed | ss_cold_bcs |
-| Each core's differential swing | at least 0.8 Vpp | 1.09 Vpp | ss_hot |
-| Power of the pair with both buffers and references | at most 17 mW | 8.57 mW | tt |
-| Lowest frequency, code 7, vtune 0.2 V | at most 2.40 GHz | 2.371 GHz | ss_cold_bcs |
-| Highest frequency, code 0, vtune vdd - 0.2 V | at least 2.48 GHz | 2.489 GHz | ss_hot |
-| Phase noise at 1 MHz from the model | at most -112 dBc/Hz | not built | ff_cold |
+| Quadrature error, B's lag behind A less 90 degrees | at most 1 degree | 0.17 degrees | ss_cold_bcs |
+| Quadrature error, 8 mismatch samples | at most 2 degrees | 1.88 degrees (sample 4) | tt |
+| Sense from a kick on core A (B lags A) | 45 to 135 degrees | 90.10 degrees | tt |
+| Sense from tank noise at enable | 45 to 135 degrees | 89.96 degrees | ss_hot |
+| Sense from tank noise, 8 mismatch samples | 45 to 135 degrees | 89.3 to 91.8 degrees | tt |
+| Start-up t90 from tank noise, both cores | at most 50 ns | 60.1 ns, missed | ss_hot |
+| Wrong-sense kick leaves B leading A (bench check) | at most -45 degrees | -89.8 degrees | ff_cold |
+| Wrong-sense kick turned round after 200 ns | 45 to 135 degrees | 89.81 degrees | ss_cold_bcs |
+| Each core's differential swing | at least 0.8 Vpp | 1.11 Vpp | ss_hot |
+| Power of the pair with both buffers and references | at most 17 mW | 8.56 mW | tt |
+| Lowest frequency, code 7, vtune 0.2 V | at most 2.40 GHz | 2.367 GHz | ss_cold_bcs |
+| Highest frequency, code 0, vtune vdd - 0.2 V | at least 2.48 GHz | 2.483 GHz | ss_hot |
+| Phase noise at 1 MHz from the model | at most -112 dBc/Hz | -120.07 dBc/Hz (model, QM4), against -115.3 dBc/Hz for the single VCO (R5) | ff_cold |
 
-At tt the pair runs at 2.4006 GHz at code 4 and vtune 0.6 V, about 4 MHz below the single VCO (R5), with
-1.45 Vpp on each tank. The coupling of the wrong sense (tests/faults/quad_wrong_sense.patch)
-was caught on quad_sense. The pair is bimodal: a start from tank noise or from a kick on one
-core finds the chosen sense at every corner and sample, but a pair forced into the wrong sense
-stays there at ss_cold_bcs, and turns round only after up to about 155 ns elsewhere. The design
-note's "Quadrature mode" explains the choice of the coupling and its phase, and what stays open.
+At tt the pair runs at 2.3950 GHz at code 4 and vtune 0.6 V, about 9 MHz below the single VCO
+(R5), with 1.48 Vpp on each tank. The coupling of the wrong sense
+(tests/faults/quad_wrong_sense.patch) was caught on quad_sense. The pair is bimodal, but with the
+taken lag a pair forced into the wrong sense turns round at every corner, within about 91 ns.
+The 30 samples of `make mismatch` give up to 2.53 degrees of quadrature error, two of them above
+2 degrees, and the full eight-code sweep of `make quad-sweep` is recorded in the design note.
+The design note's "Quadrature mode" explains the choice of the coupling and its phase, the
+pair's phase noise, and what stays open.
 
 ## Sign-off
 
@@ -184,7 +188,7 @@ project measures them again.
 | signoff/vco_bank.toml | analog | the same for the bank, with the top of the band at ss_hot |
 | signoff/vco_tail.toml | analog | the same for the tail, with the start-up at ss_hot |
 | signoff/vco_buffer.toml | analog | the same for the buffer, with its output swing at ff_cold |
-| signoff/vco_quad.toml | models | the quadrature pair's own rows at the specification's four corners and ss_cold_bcs, with the five leaves of each core extracted and the coupling block schematic, and the coupling-sense fault |
+| signoff/vco_quad.toml | models | the quadrature pair's own rows at the specification's four corners and ss_cold_bcs, with the five leaves of each core extracted and the coupling block schematic, the pair's model at ff_cold, and the coupling-sense fault |
 
 Each configuration of the single VCO includes its copy of the locked limits
 (`signoff/*.limits.toml`), and the quadrature one holds rows of the project's own. The benches
@@ -193,7 +197,8 @@ quad_edges for the pair) and command benches in `vco24/`: startup (start-up from
 fast start with its settled tail current, and a second enable), tune, core_ac (alpha, drain-pair
 admittance and NMOS regions of the schematic core), divider (the noise part of the model, with
 and without Cg, on the schematic core) and model (the model's frequency and phase noise on the
-configured netlist at every corner). The model is three parts that read like their equations:
+configured netlist at every corner), and for the pair quad_model (the model on the pair at
+ff_cold, `vco24/quad_model.py`) and, outside CI, quad_tune (`vco24/quad_tune.py`). The model is three parts that read like their equations:
 the impulse sensitivity (`vco24/isf.py`), the noise with its group terms (`vco24/phasenoise.py`
 and `vco24/noise.py`) and the frequency (`vco24/frequency.py` and `vco24/halfcircuit.py`). The
 measurements, the noise arithmetic and the half circuit are tested by pytest in `tests/`. The
@@ -218,6 +223,8 @@ matplotlib (`doc/requirements.txt`), which CI does not install.
 | `make plots` | the PNG views of the drawn cells in `doc/` |
 | `make crossings` | the crossing corners of `design/crossings.toml`, run once outside CI |
 | `make mismatch` | 30 fixed-seed samples of osc, startup, push and core_ac at tt and 10 of tune at ss_hot (`design/mismatch.toml`), and 30 of the pair's quad_osc at tt (`design/quad_mismatch.toml`), outside CI |
+| `make quad-sweep` | the pair's full eight-code sweep with three vtune levels at ss_hot and ss_cold_bcs (`design/quad_sweep.toml`), each corner's quad_tune_curve.csv under build/quad-sweep/CORNER, outside CI |
+| `make quad-model-check` | the pair's model at ff_cold with core A kicked and with core B kicked, and the two records compared node by node, outside CI |
 | `make divider-checks` | the divider bench with kicks of half size and of the other sign, and with 32 phases on a 1 ps step, against the base run, outside CI |
 | `make curves` | the tune bench with seven vtune levels (`TUNE_LEVELS=7`) at tt, ss_hot and ff_cold into build/curves/CORNER, each with its tune_curve.csv, outside CI |
 | `make noise-curves` | the model bench (its phase noise from 10 kHz to 10 MHz with the group terms) at tt and ff_cold into build/noise/CORNER, outside CI |
@@ -246,7 +253,11 @@ to more than the measured 335 minutes.
 
 Run Q1, `signoff run signoff/vco_quad.toml -j 8` alone, took 23 min 30 s and 137 CPU minutes,
 so the quadrature configuration needs about three times the 40 CPU minutes that its plan gave
-it. In `make signoff` it runs beside the other six with half of the cores. `.ci/run` on a clean
+it. The pair's model came after Q1. Run Q2, the same configuration with it on 6 workers, took
+25 min 48 s with 78 CPU minutes of user and system time, with other runs sharing the machine
+for the whole of it, so both figures are only a guide. The model alone (QM4, two ngspice
+processes) took 26 min 46 s and 34 CPU minutes beside other runs, of which its 476 ns pilot
+takes about a third, because the pilot must finish before the kicked and reference runs start. In `make signoff` it runs beside the other six with half of the cores. `.ci/run` on a clean
 clone of the commit that added the pair, with an empty HOME and nothing else running, took
 1 h 30 min and 648 CPU minutes on 8 cores, and ended in SIGNOFF OPEN for the two models
 configurations and SIGNOFF PASS for the five analog ones. The quadrature configuration, held to
