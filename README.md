@@ -253,15 +253,20 @@ to more than the measured 335 minutes.
 
 Run Q1, `signoff run signoff/vco_quad.toml -j 8` alone, took 23 min 30 s and 137 CPU minutes,
 so the quadrature configuration needs about three times the 40 CPU minutes that its plan gave
-it. The pair's model came after Q1. Run Q2, the same configuration with it on 6 workers, took
-25 min 48 s with 78 CPU minutes of user and system time, with other runs sharing the machine
-for the whole of it, so both figures are only a guide. The model alone (QM4, two ngspice
-processes) took 26 min 46 s and 34 CPU minutes beside other runs, of which its 476 ns pilot
-takes about a third, because the pilot must finish before the kicked and reference runs start. In `make signoff` it runs beside the other six with half of the cores. `.ci/run` on a clean
+it. In `make signoff` it runs beside the other six with half of the cores. `.ci/run` on a clean
 clone of the commit that added the pair, with an empty HOME and nothing else running, took
-1 h 30 min and 648 CPU minutes on 8 cores, and ended in SIGNOFF OPEN for the two models
-configurations and SIGNOFF PASS for the five analog ones. The quadrature configuration, held to
-half of the cores, was the last but one to end, so CI is three times the 30 minutes aimed at
+1 h 30 min and 648 CPU minutes on 8 cores. The pair's model came after it. Run Q2, the
+quadrature configuration with the model on 6 workers, took 25 min 48 s with 78 CPU minutes of
+user and system time, with other runs sharing the machine for the whole of it, so both figures
+are only a guide. The model alone (QM4, two ngspice processes) took 26 min 46 s and 34 CPU
+minutes beside other runs. Its 476 ns pilot took about half of that time and a third of the
+CPU, because the pilot must finish before the kicked and reference runs start. `.ci/run` on a
+clean clone of the commit that added the model, again with an empty HOME and nothing else
+running, took 48 min 36 s and 289 CPU minutes on 8 cores, and ended in SIGNOFF OPEN for the two
+models configurations and SIGNOFF PASS for the five analog ones. The quadrature configuration
+was the last to end (its rows took 46 min 26 s), and the single VCO's ended 10 minutes
+before it. No run explains why this CI took half the time of the earlier one with more work, so
+CI is still taken as well past the 30 minutes aimed at
 (`signoff/pending`, ci_run_time). Every configuration sets `patience = 3`, which
 triples each bench's time-out, because with seven configurations side by side a bench can take
 several times its time alone; in a run that shared the cores with scratch runs the tune bench
