@@ -1145,9 +1145,9 @@ coupling gates' bias, and so the coupling strength and the pair's frequency. The
 2.87e12 at gpa and 1.22e12 at sa. The coupling pairs' own channel noise is small (-146 to -148 dBc/Hz
 each), and no run looked into why. The pair gains 4.8 dB over the single VCO, where two cores
 alone would give 3 dB. No run splits the rest, but the pair's frequency follows the tail
-current and vbp less (k_tail -0.15 MHz/mA and k_vbp -16.5 MHz/V in QM4, against -8.2 MHz/mA and
--35 MHz/V for the single VCO at ff_cold), and the single VCO's bias sets its noise there
-(section "Phase noise of the bias"). A quieter coupling bias (a larger capacitor on vbn and on each gate,
+current and vbp less (k_tail -0.15 MHz/mA and k_vbp -16.5 MHz/V in QM4) than the single VCO's
+does at ff_cold (section "Frequency sensitivity to the bias"), and the single VCO's bias sets its
+noise there (section "Phase noise of the bias"). A quieter coupling bias (a larger capacitor on vbn and on each gate,
 or lower resistors) would lower the pair's noise further, and was not tried.
 
 The bias group rests on single steps of vbp and of the tail current in the pilot, which the
