@@ -74,11 +74,15 @@ Pins
      - 1.08 to 1.32 V
    * - iref
      - input
-     - reference current, 100 uA sunk from the pin to vss
+     - reference current, 100 uA sunk from the pin to vss. The reference current must be present
+       when en rises. A reference that arrives after the fast start has ended leaves the tail
+       gate to settle through its filter, and the VCO then fails to start within 50 ns
    * - en
      - input
      - high enables the VCO and starts the tail's fast start, which ends about 75 to 120 ns
-       later. Low turns the tail off, holds ts at vss, resets the fast start, opens the
+       later. This holds when vdd has settled before en rises. With en tied to vdd on a slow
+       supply ramp, the fast start ends during the ramp and the tail gate then settles through
+       the filter. Low turns the tail off, holds ts at vss, resets the fast start, opens the
        buffer's self-bias and parks op and on low
    * - vtune
      - input
@@ -90,9 +94,10 @@ Pins
      - output
      - rail-to-rail outputs in antiphase, each for 50 fF
 
-The reference's current source must be disabled together with en. With en low the tail's
-enable switch pulls its mirror gates to vdd, and a reference sink left on then draws its 100 uA
-from vdd through the tail's filter resistor.
+The reference's current source must be present when en rises, as the iref row says, and
+must be disabled together with en. With en low the tail's enable switch pulls its mirror gates
+to vdd, and a reference sink left on then draws its 100 uA from vdd through the tail's filter
+resistor.
 
 Operating conditions
 --------------------
@@ -123,9 +128,9 @@ ss_cold_bcs (ss MOS, 1.08 V, -40 C, bcs passives).
 Performance
 -----------
 
-Worst value of each row over the six corners in run R5. "extracted" means the whole VCO with all
-five leaves extracted. The last five rows come from the analog configurations, each with only its
-own cell extracted.
+Worst value of each row over the six corners in run R5. Rows other than the tuning rows are taken
+at code 4 and vtune 0.6 V. "extracted" means the whole VCO with all five leaves extracted. The
+last five rows come from the analog configurations, each with only its own cell extracted.
 
 .. list-table::
    :header-rows: 1

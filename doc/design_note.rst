@@ -114,6 +114,12 @@ While en is low, vg sits at vdd, the delays are reset, and an NMOS holds ts at v
 node of the VCO has a defined level and the start-up's operating point converges without
 ngspice's transient fallback, which it needed before at ss_cold_bcs.
 
+The phase lengths in the table hold when vdd has settled before en rises. With en tied to vdd
+on a slow supply ramp, the fast start ends during the ramp and the tail gate then settles
+through the filter. The settle phase needs the reference, so the reference current must be
+present when en rises. A reference that arrives after the fast start has ended leaves the tail
+gate to settle through its filter, and the VCO then fails to start within 50 ns.
+
 The startup bench is a command bench (vco24/startup.py) so that it can sense the tail current
 with a 0 V source between the tail and the core. en rises at 5 ns, falls at 175 ns and rises
 again at 225 ns. The final tail current comes from copies of the tail in the same deck, with
@@ -615,7 +621,8 @@ triode_crossing and divider_core_benefit stay in signoff/pending with this core'
 
 Supply pushing and start-up
 ---------------------------
-Pushing is 5.2 MHz/V at tt and 10.3 MHz/V at ff_cold (R4), within the 20 MHz/V budget.
+Pushing at code 4 and vtune 0.6 V is 5.2 MHz/V at tt and 10.3 MHz/V at ff_cold (R4), within
+the 20 MHz/V budget.
 Start-up from tank noise reaches 90 % of its final swing in 18.2 ns at tt and 46.0 ns at ss_hot
 (R4), against 26.1 ns and 38.2 ns in R2, before the tail mirror's longer channel, and the same
 46.0 ns at ss_hot in R3, before the fast start. The fast start took 15 ns off at tt (33.5 ns
@@ -865,7 +872,8 @@ the wiring between blocks estimated.
    * - vdd, vss
      - supply, 1.2 V
    * - irefa, irefb
-     - 100 uA reference sunk to ground, one for each core's tail, off while en is low
+     - 100 uA reference sunk to ground, one for each core's tail, present when en rises and off
+       while en is low
    * - en
      - enable of both cores, high enables
    * - vtune, b0 b1 b2

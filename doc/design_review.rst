@@ -529,3 +529,22 @@ the cores at ff_cold_wcs (the positive feedback of opposite common-mode moves th
 path is about 0.67, below one), no loss of headroom at ss_cold (the tank common mode falls by
 15 to 45 mV, away from the PMOS side), and nothing at en falling. ff_cold_wcs is not a corner of
 the quadrature configuration, so no run covers the first of these.
+
+Conditions of use
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A reference switched on after the fast start, or en tied to vdd on a slow supply ramp,
+       leaves the tail gate to settle through its filter.
+     - moderate
+     - The README, datasheet and design note state both conditions.
+     - No bench.

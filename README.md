@@ -31,9 +31,13 @@ en high enables the VCO. Code b2:b0 = 0 gives the highest band, and a higher vtu
 higher frequency. iref takes a 100 uA reference current sunk to ground. The tail's gate is
 filtered (100 kOhm and 6 pF), and a fast start of three phases settles it within about 120 ns
 of en rising: a boost diode for about 15 ns, then the reference diode with the filter bypassed,
-then the filter. With en low the tail is off, ts is held at vss, the fast start is reset, and op
-and on are parked at vss. The reference sink must then be off as well, because the tail's
-enable switch holds iref near vdd and would feed any current that still flows there.
+then the filter. This holds when vdd has settled before en rises. With en tied to vdd on a slow
+supply ramp, the fast start ends during the ramp and the tail gate then settles through the
+filter. The reference current must be present when en rises. A reference that arrives after
+the fast start has ended leaves the tail gate to settle through its filter, and the VCO then
+fails to start within 50 ns. With en low the tail is off, ts is held at vss, the fast start is
+reset, and op and on are parked at vss. The reference sink must then be off as well, because
+the tail's enable switch holds iref near vdd and would feed any current that still flows there.
 
 ## Results
 
@@ -53,6 +57,8 @@ group. R4, the run before the tail and the buffer were drawn (`.ci/run` on a cle
 commit 526da9b, with the tail and the buffer schematic), is named where a figure comes from it.
 The [datasheet](doc/datasheet.rst) gives the same table with the pins, operating
 conditions, curves and the changes from the 180 nm original.
+
+Rows other than the tuning rows are taken at code 4 and vtune 0.6 V.
 
 | Figure | Limit | Worst | At | Source |
 |---|---|---|---|---|
@@ -133,9 +139,9 @@ B drives A crossed, and the lag makes B lag A by a quarter period.
 | vco_qcouple | ip/vco_qcouple.spice | tpa tna tpb tnb vbn vss | schematic |
 | vco_quad (top, with estimated loads of the wiring between blocks) | ip/vco_quad.spice | vdd vss irefa irefb en vtune b0 b1 b2 opa ona opb onb | |
 
-irefa and irefb each take a 100 uA reference sunk to ground, off while en is low, as for the
-single VCO. Each tank net carries 50 fF of estimated wiring in the pair, 20 fF more than in the
-single VCO for its run to the coupling block.
+irefa and irefb each take a 100 uA reference sunk to ground, present when en rises and off
+while en is low, as for the single VCO. Each tank net carries 50 fF of estimated wiring in the
+pair, 20 fF more than in the single VCO for its run to the coupling block.
 
 ### Results of the pair
 
