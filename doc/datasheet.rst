@@ -79,11 +79,11 @@ Pins
        gate to settle through its filter, and the VCO then fails to start within 50 ns
    * - en
      - input
-     - high enables the VCO and starts the tail's fast start, which ends about 75 to 120 ns
-       later. This holds when vdd has settled before en rises. With en tied to vdd on a slow
-       supply ramp, the fast start ends during the ramp and the tail gate then settles through
-       the filter. Low turns the tail off, holds ts at vss, resets the fast start, opens the
-       buffer's self-bias and parks op and on low
+     - high enables the VCO and starts the tail's fast start, which ends about 76 ns (ff_cold,
+       R4) to 120 ns (ss_hot, R5) later. This holds when vdd has settled before en rises. With
+       en tied to vdd on a slow supply ramp, the fast start ends during the ramp and the tail
+       gate then settles through the filter. Low turns the tail off, holds ts at vss, resets
+       the fast start, opens the buffer's self-bias and parks op and on low
    * - vtune
      - input
      - fine tuning, 0.2 V to vdd - 0.2 V. A higher vtune gives a higher frequency

@@ -92,7 +92,7 @@ It runs in three phases from the rising edge of en:
        12 x 100 uA at tt, so its current density, and so its Vsg, is close to the reference's.
        It pulls the 6 pF to within about 10 mV of its working voltage in a few ns.
    * - Settle
-     - to about 76 ns (ff_cold) or 116 ns (ss_hot) from enable
+     - to about 76 ns (ff_cold) or 116 ns (ss_hot) from enable (R4)
      - The reference diode itself, with the filter resistor shorted by a transmission gate
        (xbyn, xbyp), so that vg ends where the reference puts it.
    * - Filtered

@@ -30,14 +30,15 @@ subcircuit on the kit's devices, and the whole circuit is simulated as transisto
 en high enables the VCO. Code b2:b0 = 0 gives the highest band, and a higher vtune gives a
 higher frequency. iref takes a 100 uA reference current sunk to ground. The tail's gate is
 filtered (100 kOhm and 6 pF), and a fast start of three phases settles it within about 120 ns
-of en rising: a boost diode for about 15 ns, then the reference diode with the filter bypassed,
-then the filter. This holds when vdd has settled before en rises. With en tied to vdd on a slow
-supply ramp, the fast start ends during the ramp and the tail gate then settles through the
-filter. The reference current must be present when en rises. A reference that arrives after
-the fast start has ended leaves the tail gate to settle through its filter, and the VCO then
-fails to start within 50 ns. With en low the tail is off, ts is held at vss, the fast start is
-reset, and op and on are parked at vss. The reference sink must then be off as well, because
-the tail's enable switch holds iref near vdd and would feed any current that still flows there.
+of en rising (119.9 ns at ss_hot in R5): a boost diode for about 15 ns, then the reference
+diode with the filter bypassed, then the filter. This holds when vdd has settled before en
+rises. With en tied to vdd on a slow supply ramp, the fast start ends during the ramp and the
+tail gate then settles through the filter. The reference current must be present when en
+rises. A reference that arrives after the fast start has ended leaves the tail gate to settle
+through its filter, and the VCO then fails to start within 50 ns. With en low the tail is off,
+ts is held at vss, the fast start is reset, and op and on are parked at vss. The reference sink
+must then be off as well, because the tail's enable switch holds iref near vdd and would feed
+any current that still flows there.
 
 ## Results
 
