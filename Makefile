@@ -39,17 +39,16 @@ plots:
 	$(KLAYOUT) -r doc/plot_layouts.py
 
 # signoff exits 1 on FAIL and 2 on ERROR; OPEN (only pending rows failing) exits 0.
-# The configurations run side by side, each in its own folder, because each one ends on its
-# longest bench with most cores idle. The analog ones take a core each, the quadrature one half of
-# the cores and the single VCO's models one all of them, so the cores stay busy to the end.
+# The configurations run side by side, each in its own folder. The two models configurations hold
+# nearly all of the work, and each ends on a long chain of runs (the pair's model, and the
+# single VCO's divider and its fault), so both get every core and list their longest benches
+# first; the analog ones take a core each.
 CORES := $(shell nproc)
-HALF := $(shell echo $$(( $$(nproc) / 2 > 0 ? $$(nproc) / 2 : 1 )))
 signoff:
 	@mkdir -p build
 	@pids=""; for config in $(CONFIG) $(QUAD) $(ANALOG); do \
 	  name=$$(basename $$config .toml); cores=1; \
-	  if [ $$config = $(CONFIG) ]; then cores=$(CORES); fi; \
-	  if [ $$config = $(QUAD) ]; then cores=$(HALF); fi; \
+	  if [ $$config = $(CONFIG) ] || [ $$config = $(QUAD) ]; then cores=$(CORES); fi; \
 	  signoff run $$config -j $$cores --out build/signoff/$$name > build/signoff-$$name.log 2>&1 & \
 	  pids="$$pids $$!"; \
 	done; \

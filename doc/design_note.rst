@@ -591,15 +591,21 @@ The bank has binary units of two 156 fF MIMs and a 60 um NMOS switch each (two h
 10 um fingers), plus a fixed pair of 19.05 um MIMs that trims the band. Each unit's switch gate
 is held at vdd and the unit is switched by pulling its switch nodes to ground (on) or vdd (off)
 through 78 kOhm bent rppd resistors, so the off switch's overlap capacitance does not move with
-vdd. The varactor is three svaricaps of 6.8 um by 0.8 um with 10 fingers. The tune bench starts
-each code at vtune 0.2 V and steps to vdd - 0.2 V, one run per code.
+vdd. The varactor is three svaricaps of 6.8 um by 0.8 um with 10 fingers. The tune bench runs
+each code at vtune 0.2 V and at vdd - 0.2 V, one 41 ns run for each, started from the operating
+point at that vtune and kicked as in the osc bench, and reads the frequency over 20 cycles from
+30 ns. Since vtune is held from the operating point, neither it nor the varactor's well has to
+settle through the 10 kOhm source.
 
-The sign-off runs use those two plateaus. For the datasheet's curves the bench can step vtune
-through more levels, evenly spaced over the same range (``TUNE_LEVELS``, seven in ``make curves``).
-vtune settles through 10 kOhm into the varactor's well with a time constant near 18 ns. A smaller
-step reaches the same residual sooner, so we shorten the settling of each later plateau by 18 ns
-times ln(levels - 1), which gives 58 ns at seven levels against 90 ns at two. Every run writes
-tune_curve.csv with the frequency of each code at each plateau.
+The sign-off runs use those two levels. For the datasheet's curves the bench can run more levels,
+evenly spaced over the same range (``TUNE_LEVELS``, seven in ``make curves``). Every run writes
+tune_curve.csv with the frequency of each code at each level. The bench first stepped vtune within
+one run of each code, from 0.2 V to vdd - 0.2 V with 90 ns to settle (R5 used it). Run T1
+(2026-12-27, ``signoff sim signoff/vco.toml tune`` at tt, ss_hot and ss_cold_bcs, all five leaves
+extracted, both benches on the circuits of commit 96c5036) compared the two: the band edges agreed
+within 0.5 MHz and the least overlap within 0.3 MHz (16.68 MHz stepped and 16.58 MHz apart at
+ss_hot), and the runs apart, at 45 ns each, took 0.64 times the stepped bench's CPU time. The runs
+were then cut to 41 ns, which reads the same window.
 
 The trim pair was resized once the core, the varactor and the bank were drawn (finding R2 of
 the review of the first cut). With all three extracted the band reaches 2.383 GHz at ss_cold_bcs and 2.500 GHz at

@@ -61,8 +61,10 @@ Tune plateaus not settled
 The first tune bench stepped vtune over three plateaus of 25 ns, each measured 12 ns after its
 step. A scratch run of the code 4 deck with vtune saved showed the 10 kOhm source and the varactor's well capacitance
 settling with a time constant near 18 ns, so the high end read low (code 4 at 2.446 GHz, not
-2.458 GHz) and the overlap was understated (27 MHz at tt, not 37 MHz). The bench now starts at
-0.2 V from the operating point and steps once to vdd - 0.2 V, with 90 ns to settle.
+2.458 GHz) and the overlap was understated (27 MHz at tt, not 37 MHz). The bench then started
+at 0.2 V from the operating point and stepped once to vdd - 0.2 V, with 90 ns to settle. It now
+runs each vtune level from its own operating point, so no level has to settle (design note,
+"Tuning").
 
 Tune bench without the other blocks
 -----------------------------------

@@ -46,6 +46,20 @@ def test_pilot_figures_of_a_known_run():
     assert 1.8 * NS < figures["recovery"] < 3.2 * NS
 
 
+def test_kick_figures_need_only_the_pilot_up_to_its_base_window():
+    table = pilot_table()
+    whole = isf.pilot_figures(table, "whole")
+    keep = table["time"] <= isf.PILOT["base"][0] * NS
+    cut = {name: values[keep] for name, values in table.items()}
+    kick = isf.kick_figures(cut, "cut")
+    assert kick["f0"] == whole["f0"] and kick["recovery"] == whole["recovery"]
+    assert kick["capacitance"] == whole["capacitance"] and kick["swing"] == whole["swing"]
+    assert "k_tail" not in kick and "k_vbp" not in kick
+    # the steps lie beyond the cut, so the whole figures can't come from it
+    with pytest.raises(MeasureError):
+        isf.pilot_figures(cut, "cut")
+
+
 def test_a_slower_recovery_is_measured_slower():
     fast = isf.pilot_figures(pilot_table(tau=1 * NS), "fast")["recovery"]
     slow = isf.pilot_figures(pilot_table(tau=2 * NS), "slow")["recovery"]

@@ -225,57 +225,49 @@ def test_code_range_must_rise_with_vtune():
         tune.code_range([2.40e9, 2.39e9, 2.45e9])
 
 
-def test_plateau_frequencies_of_a_stepped_sine():
-    stop = tune.PLATEAUS_NS[-1][1] * NS
+def sine_run(frequencies, stop=tune.RUN_NS * NS):
+    """A tank sine whose frequency takes each (start in ns, Hz) of frequencies from its start on."""
     time = np.arange(0, stop, 1e-12)
-    steps = [2.40e9, 2.46e9]
-    frequency = np.where(time < 45 * NS, steps[0], steps[1])
+    frequency = np.zeros_like(time)
+    for start, value in frequencies:
+        frequency[time >= start * NS] = value
     phase = 2 * math.pi * np.cumsum(frequency) * 1e-12
-    table = {"time": time, "tp": np.sin(phase), "tn": -np.sin(phase)}
-    assert tune.plateau_frequencies(table) == pytest.approx(steps, rel=1e-4)
+    return {"time": time, "tp": 0.5 + 0.4 * np.sin(phase), "tn": 0.5 - 0.4 * np.sin(phase)}
 
 
-def test_two_levels_keep_the_plateaus_of_ci():
-    assert tune.PLATEAUS_NS == ((0, 45), (45, 145))
-    assert tune.vtune_levels(1.2) == (0.2, 1.0)
+def test_run_frequency_of_a_known_sine():
+    assert tune.run_frequency(sine_run([(0, 2.44e9)])) == pytest.approx(2.44e9, rel=1e-4)
+    # the first crossing and 20 cycles at 2.0 GHz still fit in the run
+    assert tune.run_frequency(sine_run([(0, 2.0e9)])) == pytest.approx(2.0e9, rel=1e-4)
 
 
-def test_finer_steps_get_less_settling_for_the_same_residual():
-    plateaus = tune.plateaus_ns(7)
-    # 90 ns less 18 ns * ln 6 is 57.75 ns, rounded up, and the 10 ns window
-    assert plateaus[:2] == ((0, 45), (45, 113))
-    assert plateaus[-1] == (385, 453)
-    assert all(stop - start == 68 for start, stop in plateaus[1:])
-    assert [a[1] for a in plateaus[:-1]] == [b[0] for b in plateaus[1:]]
+def test_run_frequency_is_taken_from_the_measure_time_on():
+    # 2.30 GHz until 29 ns and 2.46 GHz after: only the later frequency is read
+    assert tune.run_frequency(sine_run([(0, 2.30e9), (29, 2.46e9)])) == pytest.approx(2.46e9, rel=1e-4)
+
+
+def test_run_frequency_needs_its_cycles_within_the_run():
+    # 20 cycles at 1.8 GHz from 30 ns end near 41.7 ns, after the 41 ns run
     with pytest.raises(measure.MeasureError):
-        tune.plateaus_ns(1)
+        tune.run_frequency(sine_run([(0, 1.8e9)], stop=60 * NS))
+    with pytest.raises(measure.MeasureError):
+        tune.run_frequency(sine_run([(0, 2.44e9)], stop=35 * NS))
+
+
+def test_run_frequency_of_a_swapped_tank_is_the_same():
+    table = sine_run([(0, 2.44e9)])
+    swapped = {"time": table["time"], "tp": table["tn"], "tn": table["tp"]}
+    assert tune.run_frequency(swapped) == pytest.approx(2.44e9, rel=1e-4)
+
+
+def test_two_levels_are_the_ends_of_the_range():
+    assert tune.vtune_levels(1.2) == (0.2, 1.0)
 
 
 def test_seven_levels_are_evenly_spaced():
     levels = tune.vtune_levels(1.2, 7)
     assert levels == pytest.approx([0.2, 1 / 3, 0.4 + 1 / 15, 0.6, 0.8 - 1 / 15, 2.6 / 3, 1.0], abs=1e-6)
     assert tune.vtune_levels(1.08, 7)[-1] == pytest.approx(0.88)
-
-
-def stepped_sine(steps, levels):
-    stop = tune.plateaus_ns(levels)[-1][1] * NS
-    time = np.arange(0, stop, 1e-12)
-    frequency = np.full_like(time, steps[0])
-    for (start, _), value in zip(tune.plateaus_ns(levels)[1:], steps[1:]):
-        frequency[time >= start * NS] = value
-    phase = 2 * math.pi * np.cumsum(frequency) * 1e-12
-    return {"time": time, "tp": np.sin(phase), "tn": -np.sin(phase)}
-
-
-def test_plateau_frequencies_of_seven_steps():
-    steps = [2.40e9, 2.41e9, 2.425e9, 2.44e9, 2.45e9, 2.455e9, 2.46e9]
-    assert tune.plateau_frequencies(stepped_sine(steps, 7), 7) == pytest.approx(steps, rel=1e-4)
-
-
-def test_plateau_frequencies_need_the_whole_sweep():
-    steps = [2.40e9, 2.46e9]
-    with pytest.raises(measure.MeasureError):
-        tune.plateau_frequencies(stepped_sine(steps, 2), 7)
 
 
 def test_level_count_from_the_environment(monkeypatch):
@@ -302,24 +294,16 @@ def test_curve_file_lists_every_plateau(tmp_path):
 ROOT = str(pathlib.Path(__file__).parent.parent)
 
 
-def test_tune_deck_sets_the_code_bits(tmp_path):
+def test_tune_deck_sets_the_code_bits_and_holds_one_vtune_level(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt vco_bank tp tn b0 b1 b2 vdd vss\n.ends\n")
-    deck = tune.deck(5, 1.2, "header.spice", str(netlist), ROOT)
+    deck = tune.deck(5, 0.6, "tune_code5_v1", 1.2, "header.spice", str(netlist), ROOT)
     assert "vb0 b0_drv 0 1.2" in deck and "vb1 b1_drv 0 0" in deck and "vb2 b2_drv 0 1.2" in deck
-    assert "pwl(0 0.2 45n 0.2 45.1n 1.0)" in deck
-    assert "tran 2p 145n" in deck
+    assert "vtn vtune_drv 0 0.6\n" in deck and "pwl" not in deck
+    assert "tran 2p 41n" in deck
+    assert "wrdata tune_code5_v1.txt v(xdut.tp) v(xdut.tn)" in deck
     assert f".include {ROOT}/ip/vco_core.spice" in deck and "ip/vco_bank.spice" not in deck
     assert "altermod xdut.xvar.xv3:dsubw tlevc=1" in deck
-
-
-def test_tune_deck_steps_through_seven_levels(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt vco_bank tp tn b0 b1 b2 vdd vss\n.ends\n")
-    deck = tune.deck(0, 1.2, "header.spice", str(netlist), ROOT, 7)
-    assert ("pwl(0 0.2 45n 0.2 45.1n 0.333333 113n 0.333333 113.1n 0.466667 181n 0.466667 181.1n 0.6 "
-            "249n 0.6 249.1n 0.733333 317n 0.733333 317.1n 0.866667 385n 0.866667 385.1n 1.0)") in deck
-    assert "tran 2p 453n" in deck
 
 
 def test_tune_fails_on_a_bad_level_count(monkeypatch, tmp_path, capsys):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from vco24 import measure, quad_model
+from vco24 import isf, measure, quad_model
 
 NS = 1e-9
 PHASES = 2 * math.pi * np.arange(16) / 16
@@ -193,9 +193,9 @@ def chirp(frequencies, creep=0.0, stop=60 * NS):
 
 def test_window_frequency_of_a_known_sine():
     time, tank = chirp([2.4e9, 2.5e9, 2.4e9])
-    assert quad_model.window_frequency(time, tank, (22, 38)) == pytest.approx(2.5e9, rel=1e-5)
+    assert isf.window_frequency(time, tank, (22, 38), "quad") == pytest.approx(2.5e9, rel=1e-5)
     with pytest.raises(measure.MeasureError):
-        quad_model.window_frequency(time, tank, (22, 23))
+        isf.window_frequency(time, tank, (22, 23), "quad")
 
 
 @pytest.mark.parametrize("rise", [1e6, -3e6])
@@ -247,3 +247,38 @@ def test_least_recovery_widens_the_spacing(monkeypatch):
     # whole periods of the recovery, plus the measuring window and one period
     assert spacing == pytest.approx(10 * period)
     assert wider == pytest.approx(30 * period)
+
+
+class DeckSetup:
+    """A stand-in for PairSetup that returns the parts of the deck it is given."""
+
+    def deck(self, title, extra, control, vbp):
+        return "\n".join([title, extra, control, vbp])
+
+
+def test_the_pilot_copy_is_the_whole_pilot_stopped_after_its_kicks():
+    whole_name, whole, _ = quad_model.pilot_deck(DeckSetup(), quad_model.PILOT["stop"])
+    copy_name, copy, columns = quad_model.pilot_deck(DeckSetup(), quad_model.KICK_PILOT_NS)
+    assert (whole_name, copy_name) == ("pilot_quad", "pilot_quad_kicks")
+    assert "tran 2p 476n" in whole and "tran 2p 121n" in copy
+    assert quad_model.KICK_PILOT_NS > quad_model.PILOT["settled"][1]
+    assert copy.replace("tran 2p 121n", "tran 2p 476n").replace("pilot_quad_kicks", "pilot_quad") == whole
+    assert columns[:2] == ["tp", "tn"] and columns[-2:] == ["tpb", "tnb"]
+
+
+def kick_record(f0=2.4e9, capacitance=1e-13):
+    return {"f0": f0, "f_settled": f0, "recovery": 5e-9, "lag_deg": 90.0, "capacitance": {"dp": capacitance}}
+
+
+def test_whole_pilot_steps_need_the_copy_and_the_whole_pilot_alike(monkeypatch):
+    monkeypatch.setattr(quad_model, "step_figures", lambda table: {"k_tail": 1.0})
+    for copy, whole in ((kick_record(), kick_record()),):
+        monkeypatch.setattr(quad_model, "kick_figures", lambda table: whole)
+        assert quad_model.whole_pilot_steps(copy, None) == {"k_tail": 1.0}
+    # a frequency or a capacitance that differs, either one the larger, fails
+    for copy, whole in ((kick_record(2.4e9), kick_record(2.41e9)), (kick_record(2.41e9), kick_record(2.4e9)),
+                        (kick_record(capacitance=1e-13), kick_record(capacitance=2e-13)),
+                        (kick_record(capacitance=2e-13), kick_record(capacitance=1e-13))):
+        monkeypatch.setattr(quad_model, "kick_figures", lambda table, whole=whole: whole)
+        with pytest.raises(measure.MeasureError):
+            quad_model.whole_pilot_steps(copy, None)

@@ -80,21 +80,35 @@ def pilot(setup, core_name, core_text, tag):
     return pilot_figures(table, tag, kicked)
 
 
+def window_frequency(time, tank, window, tag):
+    """Frequency from the rising crossings of tank within window (start, stop) in ns."""
+    start, stop = window
+    edges = measure.crossings(time, tank, 0.0, "rise")
+    edges = edges[(edges >= start * NS) & (edges <= stop * NS)]
+    if len(edges) < 6:
+        raise measure.MeasureError(f"pilot {tag}: fewer than six cycles between {start} and {stop} ns")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
 def pilot_figures(table, tag, kicked=KICKED, schedule=None, charges=None):
     """Figures of a pilot run from its waveforms, on the single VCO's schedule unless given."""
     p = schedule or PILOT
+    figures = kick_figures(table, tag, kicked, p, charges)
+    time, tank = table["time"], table["tp"] - table["tn"]
+    f_base = window_frequency(time, tank, p["base"], tag)
+    sensitivity_vbp = 2 * math.pi * (window_frequency(time, tank, p["vbp"], tag) - f_base) / VBP_STEP
+    sensitivity_tail = 2 * math.pi * (window_frequency(time, tank, p["tail"], tag) -
+                                      window_frequency(time, tank, p["vbp"], tag)) / TAIL_STEP
+    return {**figures, "f_base": f_base, "k_vbp": sensitivity_vbp, "k_tail": sensitivity_tail}
+
+
+def kick_figures(table, tag, kicked=KICKED, schedule=None, charges=None):
+    """The part of the pilot's figures that the kick plan needs, which ends with the recovery
+    after the kicks: frequency, node capacitances and swings, recovery and rising crossings."""
+    p = schedule or PILOT
     charges = charges or PILOT_CHARGE
     time, tank = table["time"], table["tp"] - table["tn"]
-
-    def frequency(window):
-        start, stop = window
-        edges = measure.crossings(time, tank, 0.0, "rise")
-        edges = edges[(edges >= start * NS) & (edges <= stop * NS)]
-        if len(edges) < 6:
-            raise measure.MeasureError(f"pilot {tag}: fewer than six cycles between {start} and {stop} ns")
-        return (len(edges) - 1) / (edges[-1] - edges[0])
-
-    f0 = frequency(p["frequency"])
+    f0 = window_frequency(time, tank, p["frequency"], tag)
     period = 1 / f0
     capacitance, swing = {}, {}
     for node in kicked:
@@ -126,11 +140,8 @@ def pilot_figures(table, tag, kicked=KICKED, schedule=None, charges=None):
     if settled >= len(deviation):
         raise measure.MeasureError(f"pilot {tag}: the amplitude has not recovered {p['recovery_end'] - p['tp']} ns after a kick")
     recovery = mids[after][settled] - p["tp"] * NS
-    f_base = frequency(p["base"])
-    sensitivity_vbp = 2 * math.pi * (frequency(p["vbp"]) - f_base) / VBP_STEP
-    sensitivity_tail = 2 * math.pi * (frequency(p["tail"]) - frequency((p["vbp"][0], p["vbp"][1]))) / TAIL_STEP
-    return {"f0": f0, "f_base": f_base, "capacitance": capacitance, "swing": swing, "recovery": recovery,
-            "k_vbp": sensitivity_vbp, "k_tail": sensitivity_tail, "crossing": measure.crossings(time, tank, 0.0, "rise")}
+    return {"f0": f0, "capacitance": capacitance, "swing": swing, "recovery": recovery,
+            "crossing": measure.crossings(time, tank, 0.0, "rise")}
 
 
 def kick_plan(pilot_figures, phases=None, settle_ns=SETTLE_NS, anchor_ns=None, solo=SOLO):

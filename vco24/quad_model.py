@@ -65,6 +65,11 @@ STEP_WINDOWS = {"gpa": ("settled", "gpa_window", "sa_before"), "sa": ("sa_before
                 "vbn": ("vbn_before", "vbn_window", "base")}
 PILOT_CHARGE = {"tp": 60e-15, "dp": 20e-15, "gp": 5e-15, "ts": 20e-15, "gpa": 5e-15, "sa": 5e-15}
 SETTLE_NS = 80
+# The kick plan needs the pilot only up to its settled window, so a copy of the pilot stopped
+# there runs beside the whole one, and the kicked pair starts once the copy has ended.
+KICK_PILOT_NS = PILOT["settled"][1] + 1
+# figures of the kick plan that the copy and the whole pilot must give alike
+KICK_KEYS = ("f0", "f_settled", "recovery", "lag_deg")
 
 SINGLE_REFERENCE = "iref iref 0 100u\nrref iref 0 100k\ncref iref 0 1p\n"
 SINGLE_LOADS = "cop op 0 50f\ncon on 0 50f\n"
@@ -203,24 +208,15 @@ def lag_recovery(time, first, second, kick, stop, period):
     return after_mids[last] - kick
 
 
-def window_frequency(time, tank, window):
-    """Frequency from the rising crossings of tank within window (start, stop) in ns."""
-    edges = measure.crossings(time, tank, 0.0, "rise")
-    edges = edges[(edges >= window[0] * NS) & (edges <= window[1] * NS)]
-    if len(edges) < 6:
-        raise measure.MeasureError(f"fewer than six cycles between {window[0]} and {window[1]} ns")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
-
-
 def step_sensitivity(time, tank, windows, step):
     """dphi/dq in rad/C of a DC current step: 2 pi times the frequency's rise while the step is on,
     against the mean of the windows before it and after it is off again, over the step."""
-    before, during, after = (window_frequency(time, tank, window) for window in windows)
+    before, during, after = (isf.window_frequency(time, tank, window, "quad") for window in windows)
     return 2 * math.pi * (during - 0.5 * (before + after)) / step
 
 
-def pilot(setup):
-    """Frequency, node capacitances, recovery and core A's bias sensitivities of the pair."""
+def pilot_deck(setup, stop_ns):
+    """The pilot's deck, stopped at stop_ns, and its table's columns and nets."""
     p = PILOT
     kicks = "\n".join(isf.kick_source(f"ik_{node}", TOP_NET[node], [p[node] * NS], [PILOT_CHARGE[node]])
                       for node in KICKED)
@@ -232,21 +228,56 @@ def pilot(setup):
     vbp = pwl([(0, 0), (p["vbp_step"] * NS, 0), (p["vbp_step"] * NS + 1e-10, isf.VBP_STEP)])
     columns = ["tp", "tn"] + [node for node in KICKED if node != "tp"] + ["tpb", "tnb"]
     nets = ["tpa", "tna"] + [TOP_NET[node] for node in KICKED if node != "tp"] + ["tpb", "tnb"]
-    control = "\n".join([f"save " + " ".join(f"v({net})" for net in nets), f"tran 2p {p['stop']}n",
-                         "wrdata pilot_quad.txt " + " ".join(f"v({net})" for net in nets)])
-    run(setup, "pilot_quad", setup.deck("pilot", kicks + "\n" + tail, control, vbp))
-    table = measure.read_table(os.path.join(setup.workdir, "pilot_quad.txt"), columns)
-    figures = isf.pilot_figures(table, "quad", KICKED, PILOT, PILOT_CHARGE)
+    name = "pilot_quad" if stop_ns == p["stop"] else "pilot_quad_kicks"
+    control = "\n".join([f"save " + " ".join(f"v({net})" for net in nets), f"tran 2p {stop_ns}n",
+                         f"wrdata {name}.txt " + " ".join(f"v({net})" for net in nets)])
+    return name, setup.deck("pilot", kicks + "\n" + tail, control, vbp), columns
+
+
+def run_pilot(setup, stop_ns):
+    """The pilot's table up to stop_ns."""
+    name, text, columns = pilot_deck(setup, stop_ns)
+    run(setup, name, text)
+    return measure.read_table(os.path.join(setup.workdir, f"{name}.txt"), columns)
+
+
+def kick_figures(table):
+    """What the kick plan needs from the pilot: frequency, node capacitances and swings, the
+    amplitude's and the lag's recovery, the crossings and the settled frequency, all from its
+    first KICK_PILOT_NS."""
+    p = PILOT
+    figures = isf.kick_figures(table, "quad", KICKED, PILOT, PILOT_CHARGE)
     period = 1 / figures["f0"]
     a, b = table["tp"] - table["tn"], table["tpb"] - table["tnb"]
     figures["lag_recovery"] = lag_recovery(table["time"], a, b, p["tp"] * NS, p["recovery_end"] * NS, period)
     figures["amplitude_recovery"] = figures["recovery"]
     figures["recovery"] = max(figures["recovery"], figures["lag_recovery"])
     figures["lag_deg"] = measure.quadrature_lag(table["time"], a, b, p["frequency"][0] * NS, 20)
-    figures["f_settled"] = window_frequency(table["time"], a, p["settled"])
-    figures["slow_mean"] = {node: step_sensitivity(table["time"], a, [p[w] for w in STEP_WINDOWS[node]], SLOW_STEP)
-                            for node in STEPPED}
+    figures["f_settled"] = isf.window_frequency(table["time"], a, p["settled"], "quad")
     return figures
+
+
+def step_figures(table):
+    """The rest of the pilot's figures, from its steps: core A's bias sensitivities and the
+    cycle means of the stepped nodes."""
+    p = PILOT
+    figures = isf.pilot_figures(table, "quad", KICKED, PILOT, PILOT_CHARGE)
+    a = table["tp"] - table["tn"]
+    return {"f_base": figures["f_base"], "k_vbp": figures["k_vbp"], "k_tail": figures["k_tail"],
+            "slow_mean": {node: step_sensitivity(table["time"], a, [p[w] for w in STEP_WINDOWS[node]], SLOW_STEP)
+                          for node in STEPPED}}
+
+
+def whole_pilot_steps(kick, table):
+    """The step figures of the whole pilot, once its kick figures are found to be the copy's."""
+    whole = kick_figures(table)
+    for key in KICK_KEYS:
+        if not math.isclose(whole[key], kick[key], rel_tol=1e-6, abs_tol=1e-15):
+            raise measure.MeasureError(f"the whole pilot's {key} is {whole[key]:.9g}, its copy's {kick[key]:.9g}")
+    for node, value in kick["capacitance"].items():
+        if not math.isclose(whole["capacitance"][node], value, rel_tol=1e-6):
+            raise measure.MeasureError(f"the whole pilot's capacitance on {node} differs from its copy's")
+    return step_figures(table)
 
 
 def plan_kicks(pilot_figures):
@@ -368,8 +399,11 @@ def membership(devices):
 GROUPS = ("core", "coupling", "tank", "bias")
 
 
-def phase_noise(setup, pilot_figures):
-    """Phase noise of the pair at 1 MHz, with the terms that make it."""
+def phase_noise(setup, pilot_figures, steps=None):
+    """Phase noise of the pair at 1 MHz, with the terms that make it.
+
+    pilot_figures holds at least the kick figures. steps, if given, is called once the kicked
+    pair has run and gives the step figures, which pilot_figures then lacks."""
     plan, spacing, stop = plan_kicks(pilot_figures)
     devices = pair_devices(setup)
     frozen_nets = sorted({net for _, nodes, _, _ in devices for net in nodes} - set(phasenoise.GROUND))
@@ -378,6 +412,8 @@ def phase_noise(setup, pilot_figures):
     f0 = pilot_figures["f0"]
     measured, ripple, swing = isf.sensitivities(setup, "quad", plan, f0)
     kicked_means = {node: noise.cycle_mean(*measured[node]) for node in SLOW}
+    if steps is not None:
+        pilot_figures = {**pilot_figures, **steps()}
     sensitivity = with_slow_means(as_core_a(measured, side), pilot_figures["slow_mean"])
 
     # B must lag A in the reference, or the quarter-period map is wrong
@@ -418,7 +454,7 @@ def phase_noise(setup, pilot_figures):
     result = phasenoise.summary(terms, membership(devices), offsets, GROUPS)
     result.update({"isf": sensitivity, "ripple_pct": ripple, "swing_vpp": swing, "itail": itail,
                    "spacing": spacing, "lag_deg": lag, "side": side, "kicked_means": kicked_means,
-                   "kicks": len(plan), "stop_ns": stop / NS})
+                   "kicks": len(plan), "stop_ns": stop / NS, "pilot": pilot_figures})
     return result
 
 
@@ -468,8 +504,11 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     try:
         setup = PairSetup(os.getcwd(), workdir, header, netlist, vdd)
-        figures = pilot(setup)
-        result = phase_noise(setup, figures)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            whole = pool.submit(run_pilot, setup, PILOT["stop"])
+            kick = kick_figures(run_pilot(setup, KICK_PILOT_NS))
+            result = phase_noise(setup, kick, lambda: whole_pilot_steps(kick, whole.result()))
+        figures = result["pilot"]
         group_lines = phasenoise.group_lines(result["groups"], result["offset"])
     except (OSError, measure.MeasureError) as error:
         print(f"quad_model: measurement failed: {error}", file=sys.stderr)

@@ -1,6 +1,7 @@
 """Tuning sweep of the VCO24 quadrature pair: one ngspice run a bank code, vtune stepped within the run."""
 
 import concurrent.futures
+import math
 import os
 import sys
 
@@ -13,15 +14,26 @@ CURVE_FILE = "quad_tune_curve.csv"
 LEAVES = ("vco_tail", "vco_core", "vco_varactor", "vco_bank", "vco_buffer", "vco_qcouple")
 
 # The pair locks from the kick on core A within about 40 ns (quad_edges measures from there), so
-# its first plateau runs 5 ns longer than the single VCO's. The later plateaus are tune's, shifted.
+# the first plateau lasts 50 ns. vtune then steps up, and each later plateau settles before the
+# frequency is read over its last WINDOW_NS. The 10 kOhm source and the varactors' wells settle
+# with a time constant near 18 ns, so the full step of two levels gets 90 ns. The smaller steps of
+# a finer sweep settle to the same residual in 18 ns * ln(levels - 1) less.
 START_NS = 50
+SETTLE_NS = 90
+TAU_NS = 18
+WINDOW_NS = 10
 
 
 def plateaus_ns(levels=2):
     """(start, stop) of each vtune plateau in ns."""
-    shift = START_NS - tune.START_NS
-    later = tune.plateaus_ns(levels)[1:]
-    return ((0, START_NS), *((start + shift, stop + shift) for start, stop in later))
+    if levels < 2:
+        raise measure.MeasureError(f"at least two vtune levels are needed, not {levels}")
+    settle = math.ceil(SETTLE_NS - TAU_NS * math.log(levels - 1))
+    plateaus = [(0, START_NS)]
+    for _ in range(levels - 1):
+        start = plateaus[-1][1]
+        plateaus.append((start, start + settle + WINDOW_NS))
+    return tuple(plateaus)
 
 
 def worker_count():
@@ -101,7 +113,7 @@ def plateau_figures(table, levels=2):
     tank_b = table["tpb"] - table["tnb"]
     result = []
     for start, stop in plateaus_ns(levels):
-        begin = (stop - tune.WINDOW_NS) * NS
+        begin = (stop - WINDOW_NS) * NS
         frequency, end = measure.frequency(time, tank_a, begin, tune.CYCLES)
         if end > stop * NS:
             raise measure.MeasureError(f"plateau {start} to {stop} ns is too short for {tune.CYCLES} cycles")

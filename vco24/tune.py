@@ -1,7 +1,6 @@
-"""Tuning bench of VCO24: one ngspice run a bank code, vtune stepped within the run."""
+"""Tuning bench of VCO24: one ngspice run for each bank code and vtune level."""
 
 import concurrent.futures
-import math
 import os
 import subprocess
 import sys
@@ -14,33 +13,16 @@ CODES = range(8)
 CYCLES = 20
 CURVE_FILE = "tune_curve.csv"
 
-# vtune plateaus: start-up at the low end, then steps up to the high end, with the frequency
-# taken over the last 10 ns of each. The 10 kOhm source and the varactor's well capacitance
-# settle with a time constant near 18 ns, so the full step of two levels gets 90 ns. The smaller
-# steps of a finer sweep settle to the same residual in 18 ns * ln(levels - 1) less.
-START_NS = 45
-SETTLE_NS = 90
-TAU_NS = 18
-WINDOW_NS = 10
-
-
-def plateaus_ns(levels=2):
-    """(start, stop) of each vtune plateau in ns."""
-    if levels < 2:
-        raise measure.MeasureError(f"at least two vtune levels are needed, not {levels}")
-    settle = math.ceil(SETTLE_NS - TAU_NS * math.log(levels - 1))
-    plateaus = [(0, START_NS)]
-    for _ in range(levels - 1):
-        start = plateaus[-1][1]
-        plateaus.append((start, start + settle + WINDOW_NS))
-    return tuple(plateaus)
-
-
-PLATEAUS_NS = plateaus_ns()
+# One run for each code and vtune level, started from the operating point at that level, so
+# that vtune and the varactor's well need no settling. The kick of .ic brings the swing to its
+# final value within about 5 ns, and the frequency is taken over CYCLES cycles from MEASURE_NS.
+# The first crossing and CYCLES cycles fit in RUN_NS down to 1.9 GHz, well below the band.
+RUN_NS = 41
+MEASURE_NS = 30
 
 
 def vtune_levels(vdd, levels=2):
-    """Evenly spaced plateaus from 0.2 V to vdd - 0.2 V."""
+    """Evenly spaced vtune levels from 0.2 V to vdd - 0.2 V."""
     low, high = 0.2, vdd - 0.2
     step = (high - low) / (levels - 1)
     return (low, *(round(low + index * step, 6) for index in range(1, levels - 1)), high)
@@ -63,7 +45,8 @@ def level_count():
     return environment_count("TUNE_LEVELS", 2, 2)
 
 
-def deck(code, vdd, header, netlist, root, levels=2):
+def deck(code, vtune, stem, vdd, header, netlist, root):
+    """Deck of one code at one vtune level, writing its tank voltages to stem.txt."""
     leaves = circuit.leaf_includes(netlist, root)
     with open(netlist) as handle:
         text = handle.read()
@@ -71,20 +54,13 @@ def deck(code, vdd, header, netlist, root, levels=2):
         with open(os.path.join(root, "ip", "vco_varactor.spice")) as handle:
             text = handle.read()
     altermod = circuit.varicap_altermods(text, "xdut.xvar")
-    plateaus = plateaus_ns(levels)
-    voltages = vtune_levels(vdd, levels)
-    points = [f"0 {voltages[0]}"]
-    for (start, _), level in zip(plateaus[1:], voltages[1:]):
-        points.append(f"{start}n {points[-1].split()[1]}")
-        points.append(f"{start + 0.1:g}n {level}")
     bits = [(code >> k) & 1 for k in range(3)]
     drives = "\n".join(f"vb{k} b{k}_drv 0 {vdd if bit else 0}\nrb{k} b{k}_drv b{k} 1k" for k, bit in enumerate(bits))
-    stop = plateaus[-1][1]
-    return DECK.format(code=code, vdd=vdd, header=header, netlist=netlist, leaves=leaves, root=root, drives=drives,
-                       points=" ".join(points), stop=stop, altermod=altermod)
+    return DECK.format(code=code, vtune=f"{vtune:.6g}", stem=stem, vdd=vdd, header=header, netlist=netlist, leaves=leaves,
+                       root=root, drives=drives, stop=RUN_NS, altermod=altermod)
 
 
-DECK = """* VCO24 tune bench, code {code}
+DECK = """* VCO24 tune bench, code {code}, vtune {vtune} V
 .include {header}
 .include {netlist}
 {leaves}.include {root}/ip/vco.spice
@@ -97,7 +73,7 @@ cref iref 0 1p
 ven en_drv 0 {vdd}
 ren en_drv en 1k
 {drives}
-vtn vtune_drv 0 pwl({points})
+vtn vtune_drv 0 {vtune}
 rtn vtune_drv vtune 10k
 
 xdut vdd 0 iref en vtune b0 b1 b2 op on vco
@@ -110,34 +86,29 @@ con on 0 50f
 save v(xdut.tp) v(xdut.tn)
 {altermod}
 tran 2p {stop}n
-wrdata tune_code{code}.txt v(xdut.tp) v(xdut.tn)
+wrdata {stem}.txt v(xdut.tp) v(xdut.tn)
 .endc
 .end
 """
 
 
-def plateau_frequencies(table, levels=2):
-    """Frequency in each vtune plateau, over CYCLES cycles after it has settled."""
-    tank = table["tp"] - table["tn"]
-    result = []
-    for start, stop in plateaus_ns(levels):
-        begin = (30 if start == 0 else stop - WINDOW_NS) * NS
-        value, end = measure.frequency(table["time"], tank, begin, CYCLES)
-        if end > stop * NS:
-            raise measure.MeasureError(f"plateau {start} to {stop} ns is too short for {CYCLES} cycles")
-        result.append(value)
-    return result
+def run_frequency(table):
+    """Frequency of one run, over CYCLES cycles from MEASURE_NS."""
+    value, end = measure.frequency(table["time"], table["tp"] - table["tn"], MEASURE_NS * NS, CYCLES)
+    if end > RUN_NS * NS:
+        raise measure.MeasureError(f"a run of {RUN_NS} ns is too short for {CYCLES} cycles from {MEASURE_NS} ns")
+    return value
 
 
 def code_range(frequencies):
-    """Range of one code from its plateau frequencies, which must rise with vtune."""
+    """Range of one code from its frequencies at the vtune levels, which must rise with vtune."""
     if any(b <= a for a, b in zip(frequencies[:-1], frequencies[1:])):
         raise measure.MeasureError(f"frequency does not rise with vtune: {frequencies}")
     return frequencies[0], frequencies[-1]
 
 
 def write_curve(path, vdd, plateaus):
-    """CSV of code, vtune and frequency, a row for each plateau of each code."""
+    """CSV of code, vtune and frequency, a row for each vtune level of each code."""
     with open(path, "w") as handle:
         handle.write("code,vtune_v,frequency_ghz\n")
         for code, values in plateaus.items():
@@ -146,7 +117,7 @@ def write_curve(path, vdd, plateaus):
 
 
 def simulate(workdir, stem, text, code):
-    """Write the deck of one code as stem.sp and run ngspice on it, its log in stem.log."""
+    """Write the deck of one run as stem.sp and run ngspice on it, its log in stem.log."""
     name = os.path.join(workdir, f"{stem}.sp")
     with open(name, "w") as handle:
         handle.write(text)
@@ -156,10 +127,11 @@ def simulate(workdir, stem, text, code):
         raise measure.MeasureError(f"code {code}: ngspice exited {done.returncode}")
 
 
-def run_code(code, vdd, header, netlist, root, workdir, levels=2):
-    simulate(workdir, f"tune_code{code}", deck(code, vdd, header, netlist, root, levels), code)
-    table = measure.read_table(os.path.join(workdir, f"tune_code{code}.txt"), ["tp", "tn"])
-    return plateau_frequencies(table, levels)
+def run_level(code, level, vtune, vdd, header, netlist, root, workdir):
+    """Frequency of one code at one vtune level, from its own run."""
+    stem = f"tune_code{code}_v{level}"
+    simulate(workdir, stem, deck(code, vtune, stem, vdd, header, netlist, root), code)
+    return run_frequency(measure.read_table(os.path.join(workdir, f"{stem}.txt"), ["tp", "tn"]))
 
 
 def main():
@@ -171,10 +143,11 @@ def main():
     workers = int(os.environ.get("TUNE_WORKERS", "2"))
     try:
         levels = level_count()
+        voltages = vtune_levels(vdd, levels)
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-            futures = {code: pool.submit(run_code, code, vdd, header, netlist, root, workdir, levels)
-                       for code in CODES}
-            plateaus = {code: future.result() for code, future in futures.items()}
+            futures = {(code, level): pool.submit(run_level, code, level, vtune, vdd, header, netlist, root, workdir)
+                       for code in CODES for level, vtune in enumerate(voltages)}
+            plateaus = {code: [futures[code, level].result() for level in range(levels)] for code in CODES}
         write_curve(os.path.join(workdir, CURVE_FILE), vdd, plateaus)
         ranges = {code: code_range(values) for code, values in plateaus.items()}
         low, high, overlap = measure.tuning_span(ranges)
