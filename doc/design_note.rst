@@ -1127,6 +1127,16 @@ is switched on and off again and read against the windows before and after, whic
 pair's slow frequency creep. gpa and sa are kicked last, at 4 phases, for the shape of their
 sensitivity over the cycle (Design failures, "Slow drift after kicks on the coupling network").
 
+The kick plan needs the pilot only up to its settled window at 120 ns, while its steps run on
+to 476 ns. So a copy of the pilot stopped at 121 ns runs beside the whole pilot, the kicked and
+reference runs start as soon as the copy has ended, and the step figures are taken from the
+whole pilot once those runs are done. The bench fails unless the whole pilot gives the copy's
+frequency, settled frequency, recovery, lag and node capacitances within one part in a million.
+Run QM5 (2026-12-27, the command of QM4 on commit abd40f5) and the serial bench, run beside it
+on the same circuits, printed the same figures to the last digit, with the same 40 kicks and
+kicked runs of 339.2 ns (-120.07 dBc/Hz at 1 MHz). QM5 took 28 min 16 s and 73 CPU minutes, the
+serial bench 51 min 35 s and 66 CPU minutes; both shared the machine with other runs.
+
 Run QM4 (``signoff sim signoff/vco_quad.toml quad_model --corner ff_cold`` on the tree of this
 note, 2026-12-26, the leaves of both cores extracted and the coupling block schematic) gives
 -120.07 dBc/Hz at 1 MHz at ff_cold, the single VCO's worst corner, against at most -112 dBc/Hz

@@ -67,9 +67,9 @@ Findings of the first review
    * - F6
      - The run-time budget did not add up.
      - serious
-     - Benches were timed (README, run times). vtune is stepped within one run per code. The
-       divider bench kicks every node in one transient at 16 phases against one reference on
-       the same breakpoints and a pinned 2 ps step.
+     - Benches were timed (README, run times). The tune bench runs each code and vtune level
+       apart, from its own operating point. The divider bench kicks every node in one transient
+       at 16 phases against one reference on the same breakpoints and a pinned 2 ps step.
      - The README's CPU table. The kick linearity and the 16-phase result against 32 phases at
        1 ps, recorded once by make divider-checks (design note, "The divider bench").
    * - F7
@@ -304,11 +304,12 @@ them (W1 to W5). W3 and W5 belong to the quadrature mode.
    * - W5
      - The quadrature configuration would double CI's time.
      - serious
-     - The configurations run side by side in make test, each in its own folder, with the
-       quadrature one on half of the cores. Its benches were trimmed to the times their
-       figures need (quad_osc 70 ns, quad_startup 100 ns, quad_kick 200 ns on a 10 ps step). The
-       pair's model runs at ff_cold only, kicks core A and the coupling block at 8 phases (4 on
-       the slow coupling nodes) and takes core B as A a quarter period later.
+     - The configurations run side by side in make test, each in its own folder, with both
+       models configurations on every core and their longest benches listed first. The pair's
+       benches were trimmed to the times their figures need (quad_osc 70 ns, quad_startup
+       100 ns, quad_kick 200 ns on a 10 ps step). The pair's model runs at ff_cold only, kicks
+       core A and the coupling block at 8 phases (4 on the slow coupling nodes) and takes core B
+       as A a quarter period later.
      - The README's run-time section. The quadrature configuration alone took 23 min 30 s and
        137 CPU minutes on 8 cores without its model (run Q1), and 25 min 48 s and 78 CPU
        minutes of user and system time with it on 6 workers (run Q2, with other runs beside

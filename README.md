@@ -243,41 +243,59 @@ in SIGNOFF PASS or SIGNOFF OPEN.
 
 ## Run times
 
-`make signoff` of run R5 took 55 min 46 s on 8 cores and 335 CPU minutes (user and system time,
-from `time`), and ended in SIGNOFF OPEN for `signoff/vco.toml` and SIGNOFF PASS for the five
-analog configurations. A divider run of `make divider-checks` (two ngspice processes) shared the
-machine for the whole run, and three scratch startup runs for its first ten minutes, so both
-figures overstate a run alone. `.ci/run` adds pytest, the layouts and the extractions, about two
-minutes. R4, on the circuits before the tail and the buffer were drawn, took 45 min 29 s and
-226 CPU minutes, also beside other runs. The extracted tail and buffer add most of the
-difference, through the wiring capacitors that every transient of tune and model now carries.
-CI is therefore well past the 30 minutes that the project aims at, and no bench has been trimmed
-for it yet (`signoff/pending`, ci_run_time). The configurations run side by side, each in its
-own folder. The table splits R5 by bench. Its minutes are the wall time of each run folder times
-the ngspice processes that the run keeps busy (two for tune, divider and model), so they
-overstate the CPU where the runs shared the cores, which in R5 was most of the time, and add up
-to more than the measured 335 minutes.
+Run C1, `.ci/run` on a clean clone of commit abd40f5 with an empty HOME and nothing else
+running (2026-12-27), took 85 min 42 s of wall time and 647 CPU minutes of user time on this
+machine's 8 cores, and ended in SIGNOFF OPEN for the two models configurations and SIGNOFF PASS
+for the five analog ones. The single VCO's rows took 72 min 32 s and its faults 12 min 10 s
+after them; the pair's rows took 77 min 33 s and its fault 3 min 34 s. `.ci/run` of the commit
+before, 96c5036, took 131 min 15 s and 788 CPU minutes here, and the project's CI of that
+commit did not end within its 7200 s. CI therefore stays well past the 30 minutes that the
+project aims at (`signoff/pending`, ci_run_time). The same benches took 48 min 36 s and 289
+CPU minutes in `.ci/run` of commit 0c4bfab, which differs from 96c5036 only in its documents,
+so the speed of the machine varies from run to run by more than two times, and every figure
+here is a guide only.
 
-Run Q1, `signoff run signoff/vco_quad.toml -j 8` alone, took 23 min 30 s and 137 CPU minutes,
-so the quadrature configuration needs about three times the 40 CPU minutes that its plan gave
-it. In `make signoff` it runs beside the other six with half of the cores. `.ci/run` on a clean
-clone of the commit that added the pair, with an empty HOME and nothing else running, took
-1 h 30 min and 648 CPU minutes on 8 cores. The pair's model came after it. Run Q2, the
-quadrature configuration with the model on 6 workers, took 25 min 48 s with 78 CPU minutes of
-user and system time, with other runs sharing the machine for the whole of it, so both figures
-are only a guide. The model alone (QM4, two ngspice processes) took 26 min 46 s and 34 CPU
-minutes beside other runs. Its 476 ns pilot took about half of that time and a third of the
-CPU, because the pilot must finish before the kicked and reference runs start. `.ci/run` on a
-clean clone of the commit that added the model, again with an empty HOME and nothing else
-running, took 48 min 36 s and 289 CPU minutes on 8 cores, and ended in SIGNOFF OPEN for the two
-models configurations and SIGNOFF PASS for the five analog ones. The quadrature configuration
-was the last to end (its rows took 46 min 26 s), and the single VCO's ended 10 minutes
-before it. No run explains why this CI took half the time of the earlier one with more work, so
-CI is still taken as well past the 30 minutes aimed at
-(`signoff/pending`, ci_run_time). Every configuration sets `patience = 3`, which
-triples each bench's time-out, because with seven configurations side by side a bench can take
-several times its time alone; in a run that shared the cores with scratch runs the tune bench
-missed its 30 minutes.
+Run P1 (2026-12-27, `signoff sim CONFIG BENCH --corner CORNER` on commit 96c5036, several
+benches side by side on the 8 cores) timed each bench at one corner to find where the time goes.
+The CPU minutes are the user time of the whole bench; the runs are those of one `.ci/run`.
+The two rows that name runs T1 and QM5 are the changed benches, run beside P1 on the same
+circuits.
+
+| Bench | Corner of P1 | CPU minutes a run | Runs in `.ci/run` |
+|---|---|---|---|
+| model | tt | 17.4 | 6 |
+| divider | tt | 35.7 | 2 (one with the divider slip) |
+| tune, vtune stepped within a run of each code | tt | 23.0 | 8 |
+| tune, each code and level apart, 45 ns (run T1) | tt, ss_hot, ss_cold_bcs | 14.2 to 14.3 | 8 |
+| startup | tt | 3.6 | 13 (six with the fast start that never ends) |
+| push | tt | 1.8 | 6 |
+| osc | tt | 0.95 | 22 (8 mismatch samples, six with the tail enable sense) |
+| core_ac | tt | 0.9 | 6 |
+| off | tt | 0.5 | 7 |
+| quad_model, serial | ff_cold | 66 | 1 |
+| quad_model with the pilot's copy (run QM5) | ff_cold | 73 | 1 |
+| quad_osc | tt | 3.7 | 14 (8 mismatch samples, one with the wrong sense) |
+| quad_startup | tt | 2.4 | 13 (8 mismatch samples) |
+| quad_kick | tt | 5.9 | 5 |
+| quad_edges | ss_hot | 5.4 | 2 |
+
+Four changes of commit abd40f5 came from P1. The tune bench runs each code and vtune level
+apart from its own operating point, in 41 ns, where it stepped vtune within one 145 ns run a
+code (design note, "Tuning"). The pair's model starts its kicked and reference runs beside the
+whole pilot, from a copy of the pilot stopped after its kicks, which takes the bench's length
+from 51 min 35 s to 28 min 16 s beside other runs (design note, "Phase noise of the pair"). The
+divider bench runs both cores' kicked and reference runs at once, on four ngspice processes.
+And both models configurations list their longest benches first and get every core in
+`make signoff`, where the pair's had half of them and started its model last. Every
+configuration sets `patience = 3`, which triples each bench's time-out, because with seven
+configurations side by side a bench can take several times its time alone.
+
+The table below splits `make signoff` of run R5, on the benches before those changes, by bench.
+R5 took 55 min 46 s on 8 cores and 335 CPU minutes (user and system time, from `time`), with a
+divider run and three scratch startup runs beside it. Its minutes are the wall time of each run
+folder times the ngspice processes that the run keeps busy (two for tune, divider and model), so
+they overstate the CPU where the runs shared the cores, which in R5 was most of the time, and add
+up to more than the measured 335 minutes.
 
 | Configuration | Bench | Corners | Samples | Faults | Minutes |
 |---|---|---|---|---|---|
